@@ -6,15 +6,9 @@ NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all schematics netlists cosim test stage check signoff switch_ron clean
+.PHONY: all netlists cosim test stage check signoff switch_ron clean
 
 all: netlists cosim
-
-# schematics typed out from the device tables
-schematics: $(LEAVES:%=xschem/%.sch)
-
-xschem/%.sch: cells/%.cell tools/cell2sch.py
-	$(PYTHON) tools/cell2sch.py $< $@
 
 # netlists
 netlists: $(LEAVES:%=$(NETLIST)/%.spice) $(NETLIST)/ota_core.spice $(CELLS:%=build/lvs/%.spice)

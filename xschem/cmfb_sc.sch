@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {cmfb_sc: switched-capacitor common-mode feedback with held state} -300 -260 0 0 0.4 0.4 {}
-T {Typed out by tools/cell2sch.py from cells/cmfb_sc.cell, do not edit} -300 -210 0 0 0.25 0.25 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=outp}

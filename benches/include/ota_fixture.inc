@@ -17,6 +17,10 @@ rphi1 phi1_source phi1 50
 rphi2 phi2_source phi2 50
 
 * Blocks
+* The analog configuration lists ota_core alone, so the blocks around it come from the build.
+.include $ROOT/build/netlist/bias_hs.spice
+.include $ROOT/build/netlist/cmfb_sc.spice
+.include $ROOT/build/netlist/clock_driver.spice
 xbias vdd 0 iref bias_en vcm vcmi vref vbp vbn vcgn vcgp vmcn vmcp bias_hs
 xcmfb vdd 0 outp outn cmc vcm vref p1 p1b p2 p2b cmfb_en cmfb_sc
 xclock vdd 0 phi1 phi2 bias_en p1e p1eb p1 p1b p2 p2b clock_driver
