@@ -142,3 +142,42 @@ simulations. No requirement of the specification was eased.
      - The wakeup bench forces xp, xn, outp and outn to vss, and in a second
        run to vdd, before pd falls, and reports the slower run.
      - wakeup at every corner
+   * - R16
+     - high
+     - A power-on detector that draws under 50 nA compares vdd with device
+       thresholds, and Vtn + \|Vtp\| runs from about 1.51 V at ff_hot to
+       1.85 V at ss_cold. A release set at 1.40 V at ff_hot lands at 1.69
+       to 1.74 V at ss_cold, above the 1.62 V supply, so the stage never
+       wakes there.
+     - The power-on release may lie anywhere from 1.1 to 1.5 V over every
+       corner and crossing. The sequencer's wait after a power-on release
+       (R17) covers the rest of the ramp.
+     - por bench with 1 us and 1 ms ramps at every corner (the power-on
+       reset is not built yet and stands on the pending list)
+   * - R17
+     - high
+     - On a 1 ms ramp to 1.62 V a release at 1.40 V comes at 0.86 ms, and
+       ready follows 2.5 us later, while vdd is still below the supply range
+       and the tail and output stacks have no headroom.
+     - After a power-on release, and only then, the sequencer waits 2,048
+       phase-1 cycles before its synchroniser starts. A wake-up from pd is
+       not delayed.
+     - sequencer self-checking bench and por bench on a 1 ms ramp (neither
+       built yet, both on the pending list)
+   * - R18
+     - medium
+     - The headroom fix needs about 2.8 times the sink and cascode widths,
+       which nearly doubles the NMOS folding-node capacitance and costs the
+       NMOS booster loop 2 to 3 degrees at ff_hot, where it had 60.2 deg.
+     - Both booster loops are budgeted on the resized folding node for at
+       least 65 deg at ff_hot before layout, and the cascodes get the
+       shortest L that keeps r12 at 10 kohm or more at the swing edges.
+     - booster_loop at every corner, on the extracted core
+   * - R19
+     - medium
+     - A command bench gets only the cells of its cell key in its netlist,
+       so a model bench that lists ota_core alone stops on the unknown
+       bias_hs, cmfb_sc, clock_driver, tgate and por subcircuits.
+     - The model bench lists every block that its decks instantiate.
+     - model at every corner (the model is not built yet and stands on the
+       pending list)
