@@ -81,12 +81,12 @@ stands on signoff/pending.
 
 | folder | contents |
 |---|---|
-| cells | device tables of the leaf cells, with the reason for each size |
-| xschem | leaf-cell schematics, typed out from cells/ by tools/cell2sch.py |
+| xschem | leaf-cell schematics, the design source, with the reason for each size and node-voltage tables |
 | spice | ota_core and the whole stage, hand-written SPICE over the leaf cells |
+| layout | the Magic script that draws ota_core |
 | rtl | wake_sequencer |
 | benches | ngspice decks, one for each bench of the sign-off, and their shared fixtures |
 | ikagain | measurement code for settling, staircase and gain against swing |
-| tests | tests of the measurement code, with their inputs in tests/cases |
+| tests | tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | sign-off configuration, the copy of the specification's limits, and the pending list |
 | doc | design review table and design notes |
