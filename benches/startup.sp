@@ -1,40 +1,64 @@
-startup: bias chain from a supply ramp and from power-down release
+startup: bias chain from supply ramps of 1 us and 100 us and from power-down release
 
-* Two copies of the bias chain with the OTA and the held CMFB as its load
-* The ramp copy sees vdd rise from 0 in 100 ns with every enable tied to it. The release copy has a
-* steady supply, and bias_en and boost_en rise together at 1 us, which kicks the bias nets harder than
-* the sequencer does. The OTA inputs sit at vcmi, as through the top-plate switches.
+* Three copies of the bias chain, each with the OTA and the held CMFB as its load
+* The fast and slow copies see vdd rise from 0 in 1 us and in 100 us with every enable tied to it.
+* The release copy has a steady supply, and bias_en and boost_en rise together at 2 us, which
+* kicks the bias nets harder than the sequencer does. The OTA inputs sit at vcmi, as through the
+* top-plate switches. Each copy has one ammeter on the bias chain and one on the OTA.
 vsupply vdd 0 {vdd}
-vramp vdd_ramp 0 pwl(0 0 100n {vdd})
-vmeter_ramp vdd_ramp vdd_ramp_bias 0
-vmeter_release vdd vdd_release_bias 0
-venable_release enable_release 0 pwl(0 0 1000n 0 1001n {vdd})
+vramp_fast vdd_fast 0 pwl(0 0 1u {vdd})
+vramp_slow vdd_slow 0 pwl(0 0 100u {vdd})
+venable_release enable_release 0 pwl(0 0 2u 0 2.001u {vdd})
 
 * References, one PMOS mirror on each supply
 .include $ROOT/benches/include/reference.inc
-xreference_ramp vdd_ramp iref_ramp bench_reference
+xreference_fast vdd_fast iref_fast bench_reference
+xreference_slow vdd_slow iref_slow bench_reference
 xreference_release vdd iref_release bench_reference
 
-* Ramp copy
-xbias_ramp vdd_ramp_bias 0 iref_ramp vdd_ramp vcm_r vcmi_r vref_r vbp_r vbn_r vcgn_r vcgp_r vmcn_r vmcp_r bias_hs
-xota_ramp vdd_ramp 0 vcmi_r vcmi_r outp_r outn_r cmc_r vdd_ramp vbp_r vbn_r vcgn_r vcgp_r vmcn_r vmcp_r ota_core
-xcmfb_ramp vdd_ramp 0 outp_r outn_r cmc_r vcm_r vref_r 0 vdd_ramp 0 vdd_ramp 0 cmfb_sc
-cload_pr outp_r 0 2p
-cload_nr outn_r 0 2p
+* Fast ramp copy
+vmeter_fast vdd_fast bias_fast 0
+vmeter_fast_ota vdd_fast ota_fast 0
+xbias_fast bias_fast 0 iref_fast vdd_fast vcm_f vcmi_f vref_f vbp_f vbn_f vcgn_f vcgp_f vmcn_f vmcp_f bias_hs
+xota_fast ota_fast 0 vcmi_f vcmi_f outp_f outn_f cmc_f vdd_fast vbp_f vbn_f vcgn_f vcgp_f vmcn_f vmcp_f ota_core
+xcmfb_fast vdd_fast 0 outp_f outn_f cmc_f vcm_f vref_f 0 vdd_fast 0 vdd_fast 0 cmfb_sc
+cload_pf outp_f 0 2p
+cload_nf outn_f 0 2p
+
+* Slow ramp copy
+vmeter_slow vdd_slow bias_slow 0
+vmeter_slow_ota vdd_slow ota_slow 0
+xbias_slow bias_slow 0 iref_slow vdd_slow vcm_w vcmi_w vref_w vbp_w vbn_w vcgn_w vcgp_w vmcn_w vmcp_w bias_hs
+xota_slow ota_slow 0 vcmi_w vcmi_w outp_w outn_w cmc_w vdd_slow vbp_w vbn_w vcgn_w vcgp_w vmcn_w vmcp_w ota_core
+xcmfb_slow vdd_slow 0 outp_w outn_w cmc_w vcm_w vref_w 0 vdd_slow 0 vdd_slow 0 cmfb_sc
+cload_pw outp_w 0 2p
+cload_nw outn_w 0 2p
 
 * Release copy
-xbias_release vdd_release_bias 0 iref_release enable_release vcm_s vcmi_s vref_s vbp_s vbn_s vcgn_s vcgp_s vmcn_s vmcp_s bias_hs
-xota_release vdd 0 vcmi_s vcmi_s outp_s outn_s cmc_s enable_release vbp_s vbn_s vcgn_s vcgp_s vmcn_s vmcp_s ota_core
+vmeter_release vdd bias_release 0
+vmeter_release_ota vdd ota_release 0
+xbias_release bias_release 0 iref_release enable_release vcm_s vcmi_s vref_s vbp_s vbn_s vcgn_s vcgp_s vmcn_s vmcp_s bias_hs
+xota_release ota_release 0 vcmi_s vcmi_s outp_s outn_s cmc_s enable_release vbp_s vbn_s vcgn_s vcgp_s vmcn_s vmcp_s ota_core
 xcmfb_release vdd 0 outp_s outn_s cmc_s vcm_s vref_s 0 vdd 0 vdd 0 cmfb_sc
 cload_ps outp_s 0 2p
 cload_ns outn_s 0 2p
 
-.save i(vmeter_ramp) i(vmeter_release)
+* Gear integration, because trapezoidal integration leaves an undamped step-to-step ringing in the
+* current of every capacitor on a metered supply, up to 2% of the bias current here.
+.option method=gear
+
+.save i(vmeter_fast) i(vmeter_fast_ota) i(vmeter_slow) i(vmeter_slow_ota) i(vmeter_release) i(vmeter_release_ota)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 4000n 0 1n
-wrdata startup.dat i(vmeter_ramp) i(vmeter_release)
+
+* Fast ramp and release at a 1 ns step limit
+tran 1n 4u 0 1n
+wrdata startup.dat i(vmeter_fast) i(vmeter_fast_ota) i(vmeter_release) i(vmeter_release_ota)
+
+* Slow ramp at a 20 ns step limit, which keeps the 100 us run short
+tran 20n 100.6u 0 20n
+wrdata startup_slow.dat i(vmeter_slow) i(vmeter_slow_ota)
 .endc
 .end

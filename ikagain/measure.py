@@ -93,6 +93,25 @@ def settling_time(time, signal, start, final, tolerance=SETTLE_TOLERANCE):
     return time[last] + fraction * (time[last + 1] - time[last]) - start
 
 
+def record_names(path):
+    """Column names in the first line of an ngspice wrdata file, in lower case."""
+    try:
+        with open(path) as handle:
+            return handle.readline().lower().split()
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from error
+
+
+def current_spread(finals):
+    """Spread of the final currents of copies that should end alike, as a fraction of the largest."""
+    magnitudes = np.abs(np.asarray(finals, dtype=float))
+    if magnitudes.size < 2:
+        raise ValueError("a spread needs at least two copies")
+    if magnitudes.max() == 0:
+        raise ValueError("every copy ends at zero current")
+    return float((magnitudes.max() - magnitudes.min()) / magnitudes.max())
+
+
 def edges(time, signal, rising):
     """Crossings of a logic or clock signal through the middle of its own swing."""
     level = 0.5 * (signal.max() + signal.min())

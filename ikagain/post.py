@@ -52,21 +52,58 @@ def gain_swing(args):
 
 
 def startup(args):
-    names = ["time", "i(vmeter_ramp)", "i(vmeter_release)"]
-    time, column = measure.read_record(record_path(args.record), names, until=args.until)
+    copies = [tuple(item.split("=", 1)) for item in args.copy] or [
+        ("ramp", args.ramp_end), ("release", args.release)]
+    if any(event is None for _, event in copies):
+        raise ValueError("every copy needs the time of its ramp end or release")
+    events = {label: float(event) for label, event in copies}
+    loads = list(args.load)
+    records = [(args.record, args.until)] + [
+        (name, float(until)) for name, until in (item.split("=", 1) for item in args.extra_record)]
+    traces = {}
+    for name, until in records:
+        wanted = [label for label in list(events) + loads if label not in traces
+                  and f"i(vmeter_{label})" in measure.record_names(record_path(name))]
+        time, column = measure.read_record(
+            record_path(name), ["time"] + [f"i(vmeter_{label})" for label in wanted], until=until)
+        traces.update({label: (time, column[f"i(vmeter_{label})"]) for label in wanted})
+    missing = [label for label in list(events) + loads if label not in traces]
+    if missing:
+        raise measure.RecordError(f"no record has the ammeter of {', '.join(missing)}")
+
+    # The loads' currents are compared at the end only, because the OTA's own wake-up is not the
+    # bias chain's.
+    finals = {}
+    for label in loads:
+        time, current = traces[label]
+        finals[label] = float(np.mean(current[time >= time[-1] - args.tail]))
+        print(f"{label}_final_ua = {abs(finals[label]) * 1e6:.2f}")
+
     times = []
-    for name, event in (("i(vmeter_ramp)", args.ramp_end), ("i(vmeter_release)", args.release)):
-        current = column[name]
+    for label, event in events.items():
+        time, current = traces[label]
         final = float(np.mean(current[time >= time[-1] - args.tail]))
         try:
             settle = measure.settling_time(time, current, event, final, tolerance=args.tolerance)
         except measure.NotSettled as error:
-            print(f"startup: {name} {error}", file=sys.stderr)
+            print(f"startup: copy {label} {error}", file=sys.stderr)
             return 1
+        finals[label] = final
         times.append(settle)
-        label = name[len("i(vmeter_"):-1]
         print(f"{label}_settle_ns = {settle * 1e9:.1f}")
-        print(f"{label}_final_ua = {final * 1e6:.2f}")
+        print(f"{label}_final_ua = {abs(final) * 1e6:.2f}")
+
+    # A copy stuck at zero current settles at once, so the copies must also end alike.
+    for group in args.agree:
+        labels = group.split(",")
+        missing = [label for label in labels if label not in finals]
+        if missing:
+            raise ValueError(f"no copy {', '.join(missing)} to compare")
+        spread = measure.current_spread([finals[label] for label in labels])
+        print(f"spread_{labels[0]}_pct = {spread * 100:.2f}")
+        if spread > args.tolerance:
+            print(f"startup: copies {group} end {spread * 100:.1f}% apart", file=sys.stderr)
+            return 1
     print(f"settle_ns = {max(times) * 1e9:.1f}")
     return 0
 
@@ -114,8 +151,12 @@ def main(argv=None):
     command = commands.add_parser("startup")
     command.add_argument("--record", default="startup.dat")
     command.add_argument("--until", type=float, required=True)
-    command.add_argument("--ramp-end", type=float, required=True)
-    command.add_argument("--release", type=float, required=True)
+    command.add_argument("--ramp-end", type=float)
+    command.add_argument("--release", type=float)
+    command.add_argument("--extra-record", action="append", default=[], metavar="FILE=UNTIL")
+    command.add_argument("--copy", action="append", default=[], metavar="LABEL=TIME")
+    command.add_argument("--load", action="append", default=[], metavar="LABEL")
+    command.add_argument("--agree", action="append", default=[], metavar="LABEL,LABEL,...")
     command.add_argument("--tolerance", type=float, default=0.01)
     command.add_argument("--tail", type=float, default=200e-9)
     command.set_defaults(run=startup)

@@ -80,30 +80,30 @@ C {lab_pin.sym} 1420 290 0 0 {name=l41 lab=mnsw}
 C {lab_pin.sym} 1380 320 0 1 {name=l42 lab=bias_en}
 C {lab_pin.sym} 1420 350 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1420 320 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=MBP L=0.8 W=33.6 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=MBP L=0.8 W=62.6 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 350 0 0 {name=l45 lab=bpx}
 C {lab_pin.sym} 2080 320 0 1 {name=l46 lab=vbp}
 C {lab_pin.sym} 2120 290 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2120 320 0 0 {name=l48 lab=vdd}
 T {vbp, wide-swing diode} 2060 250 0 0 0.25 0.25 {layer=4}
 T {top-source density} 2190 310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MBPK L=0.6 W=52 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MBPK L=0.8 W=96 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l49 lab=vbp}
 C {lab_pin.sym} -20 480 0 1 {name=l50 lab=vcgp}
 C {lab_pin.sym} 20 450 0 0 {name=l51 lab=bpx}
 C {lab_pin.sym} 20 480 0 0 {name=l52 lab=vdd}
 T {booster_p common-gate density} 90 470 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 480 0 0 {name=MGPT L=1 W=2.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 480 0 0 {name=MGPT L=0.8 W=18 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 510 0 0 {name=l53 lab=gpx}
-C {lab_pin.sym} 680 480 0 1 {name=l54 lab=vcgp}
+C {lab_pin.sym} 680 480 0 1 {name=l54 lab=vbp}
 C {lab_pin.sym} 720 450 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 720 480 0 0 {name=l56 lab=vdd}
 T {vcgp} 660 410 0 0 0.25 0.25 {layer=4}
-T {triode, sets 0.27 V across the PMOS sources} 790 470 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 480 0 0 {name=MGPD L=0.6 W=13 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {source replica, 15% wide, held just inside triode} 790 470 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 480 0 0 {name=MGPD L=0.8 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 0 {name=l57 lab=vcgp}
 C {lab_pin.sym} 1380 480 0 1 {name=l58 lab=vcgp}
-C {lab_pin.sym} 1420 450 0 0 {name=l59 lab=gpx}
+C {lab_pin.sym} 1420 450 0 0 {name=l59 lab=gpm}
 C {lab_pin.sym} 1420 480 0 0 {name=l60 lab=vdd}
 T {booster_p common-gate density} 1490 470 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 480 0 0 {name=MMNT L=0.5 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -119,86 +119,86 @@ C {lab_pin.sym} -20 640 0 1 {name=l66 lab=vmcn}
 C {lab_pin.sym} 20 610 0 0 {name=l67 lab=mnx}
 C {lab_pin.sym} 20 640 0 0 {name=l68 lab=vdd}
 T {booster_n mirror density} 90 630 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 640 0 0 {name=MCBN L=0.8 W=8.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 640 0 0 {name=MCBN L=0.8 W=15.65 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 670 0 0 {name=l69 lab=cbn}
 C {lab_pin.sym} 680 640 0 1 {name=l70 lab=vbp}
 C {lab_pin.sym} 720 610 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 720 640 0 0 {name=l72 lab=vdd}
 T {PMOS copies of vbp} 660 570 0 0 0.25 0.25 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 640 0 0 {name=MCBNK L=0.6 W=13 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 640 0 0 {name=MCBNK L=0.8 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l73 lab=vbn}
 C {lab_pin.sym} 1380 640 0 1 {name=l74 lab=vcgp}
 C {lab_pin.sym} 1420 610 0 0 {name=l75 lab=cbn}
 C {lab_pin.sym} 1420 640 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 640 0 0 {name=MCRF L=0.8 W=8.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 640 0 0 {name=MCRF L=0.8 W=15.65 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 670 0 0 {name=l77 lab=crf}
 C {lab_pin.sym} 2080 640 0 1 {name=l78 lab=vbp}
 C {lab_pin.sym} 2120 610 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 2120 640 0 0 {name=l80 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCRFK L=0.6 W=13 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MCRFK L=0.8 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l81 lab=vref}
 C {lab_pin.sym} -20 800 0 1 {name=l82 lab=vcgp}
 C {lab_pin.sym} 20 770 0 0 {name=l83 lab=crf}
 C {lab_pin.sym} 20 800 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 800 0 0 {name=MCGN L=0.8 W=8.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 800 0 0 {name=MCGN L=0.8 W=15.65 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 830 0 0 {name=l85 lab=cgn}
 C {lab_pin.sym} 680 800 0 1 {name=l86 lab=vbp}
 C {lab_pin.sym} 720 770 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 720 800 0 0 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=MCGNK L=0.6 W=13 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=MCGNK L=0.8 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 830 0 0 {name=l89 lab=vcgn}
 C {lab_pin.sym} 1380 800 0 1 {name=l90 lab=vcgp}
 C {lab_pin.sym} 1420 770 0 0 {name=l91 lab=cgn}
 C {lab_pin.sym} 1420 800 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=MCMP L=0.8 W=8.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=MCMP L=0.8 W=15.65 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 830 0 0 {name=l93 lab=cmp}
 C {lab_pin.sym} 2080 800 0 1 {name=l94 lab=vbp}
 C {lab_pin.sym} 2120 770 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 2120 800 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MCMPK L=0.6 W=13 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MCMPK L=0.8 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 990 0 0 {name=l97 lab=vmcp}
 C {lab_pin.sym} -20 960 0 1 {name=l98 lab=vcgp}
 C {lab_pin.sym} 20 930 0 0 {name=l99 lab=cmp}
 C {lab_pin.sym} 20 960 0 0 {name=l100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 960 0 0 {name=MBNK L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 960 0 0 {name=MBNK L=0.7 W=5.33 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 930 0 0 {name=l101 lab=vbn}
 C {lab_pin.sym} 680 960 0 1 {name=l102 lab=vcgn}
 C {lab_pin.sym} 720 990 0 0 {name=l103 lab=bnx}
 C {lab_pin.sym} 720 960 0 0 {name=l104 lab=vss}
 T {vbn, wide-swing diode} 660 890 0 0 0.25 0.25 {layer=4}
 T {booster_n common-gate density} 790 950 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 960 0 0 {name=MBN L=1 W=2.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 960 0 0 {name=MBN L=0.8 W=6.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 930 0 0 {name=l105 lab=bnx}
 C {lab_pin.sym} 1380 960 0 1 {name=l106 lab=vbn}
 C {lab_pin.sym} 1420 990 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1420 960 0 0 {name=l108 lab=vss}
 T {sink density} 1490 950 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MRFK L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MRFK L=0.7 W=5.33 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 930 0 0 {name=l109 lab=vref}
 C {lab_pin.sym} 2080 960 0 1 {name=l110 lab=vcgn}
 C {lab_pin.sym} 2120 990 0 0 {name=l111 lab=rfx}
 C {lab_pin.sym} 2120 960 0 0 {name=l112 lab=vss}
 T {vref, replica of the CMFB half of a sink} 2060 890 0 0 0.25 0.25 {layer=4}
 T {booster_n common-gate density} 2190 950 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MRF L=1 W=2.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MRF L=0.8 W=6.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 0 {name=l113 lab=rfx}
 C {lab_pin.sym} -20 1120 0 1 {name=l114 lab=vref}
 C {lab_pin.sym} 20 1150 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 20 1120 0 0 {name=l116 lab=vss}
 T {sink density} 90 1110 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1120 0 0 {name=MGND L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1120 0 0 {name=MGND L=0.7 W=5.33 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1090 0 0 {name=l117 lab=vcgn}
 C {lab_pin.sym} 680 1120 0 1 {name=l118 lab=vcgn}
-C {lab_pin.sym} 720 1150 0 0 {name=l119 lab=gnx}
+C {lab_pin.sym} 720 1150 0 0 {name=l119 lab=gnm}
 C {lab_pin.sym} 720 1120 0 0 {name=l120 lab=vss}
 T {vcgn} 660 1050 0 0 0.25 0.25 {layer=4}
 T {booster_n common-gate density} 790 1110 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1120 0 0 {name=MGNT L=2 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1120 0 0 {name=MGNT L=0.8 W=7.36 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1090 0 0 {name=l121 lab=gnx}
-C {lab_pin.sym} 1380 1120 0 1 {name=l122 lab=vcgn}
+C {lab_pin.sym} 1380 1120 0 1 {name=l122 lab=vbn}
 C {lab_pin.sym} 1420 1150 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1420 1120 0 0 {name=l124 lab=vss}
-T {triode, sets 0.27 V across the sinks} 1490 1110 0 0 0.18 0.18 {}
+T {sink replica, 15% wide, held just inside triode} 1490 1110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1120 0 0 {name=MMPD L=0.5 W=1.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1090 0 0 {name=l125 lab=vmcp}
 C {lab_pin.sym} 2080 1120 0 1 {name=l126 lab=vmcp}
@@ -212,7 +212,7 @@ C {lab_pin.sym} -20 1280 0 1 {name=l130 lab=vmcp}
 C {lab_pin.sym} 20 1310 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 20 1280 0 0 {name=l132 lab=vss}
 T {triode, sets 0.24 V across the mirror} 90 1270 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1280 0 0 {name=MCTL L=0.8 W=16.8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1280 0 0 {name=MCTL L=0.8 W=31.36 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1310 0 0 {name=l133 lab=ctl}
 C {lab_pin.sym} 680 1280 0 1 {name=l134 lab=vbp}
 C {lab_pin.sym} 720 1250 0 0 {name=l135 lab=vdd}
@@ -298,3 +298,13 @@ C {lab_pin.sym} 20 1890 0 0 {name=l189 lab=vcmi}
 C {lab_pin.sym} -20 1920 0 1 {name=l190 lab=enb}
 C {lab_pin.sym} 20 1950 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 20 1920 0 0 {name=l192 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2800 480 0 0 {name=RGP W=0.69 L=16 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2800 450 0 1 {name=l300 lab=gpx}
+C {lab_pin.sym} 2800 510 0 1 {name=l301 lab=gpm}
+C {lab_pin.sym} 2780 480 0 1 {name=l302 lab=vss}
+T {margin above the replica's knee} 2890 470 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 1120 0 0 {name=RGN W=0.69 L=16 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2800 1090 0 1 {name=l303 lab=gnm}
+C {lab_pin.sym} 2800 1150 0 1 {name=l304 lab=gnx}
+C {lab_pin.sym} 2780 1120 0 1 {name=l305 lab=vss}
+T {margin above the replica's knee} 2890 1110 0 0 0.18 0.18 {}
