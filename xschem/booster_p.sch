@@ -61,7 +61,7 @@ C {lab_pin.sym} 2080 160 0 1 {name=l30 lab=vbp}
 C {lab_pin.sym} 2120 130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 2120 160 0 0 {name=l32 lab=vdd}
 T {top-source density, 60 uA} 2190 150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CBAND W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CBAND W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 290 0 1 {name=l33 lab=gate}
 C {lab_pin.sym} 0 350 0 0 {name=l34 lab=vdd}
 T {band limit} -40 250 0 0 0.25 0.25 {layer=4}
