@@ -23,20 +23,39 @@ against a saturation voltage of 0.23 V, because the lvt threshold leaves no room
 voltages there. Only the mirror ratio moves, by a few percent, and the booster gain still clears its
 budget. It is not fixed yet.
 
-**Gain at the swing edges at ss_hot (open).** The first whole sign-off run gave a lowest gain of
-59.32 dB at +0.8 V at ss_hot (1.62 V, 85 C), against 86.9 dB at zero swing and at least 86.3 dB at the
-other corners (59.45 dB in the last whole run). The device voltages below come from a hand run of that
-run's gain_swing deck at ss_hot, with an operating point at +0.8 V. Each output stack has only 0.41 V there, and the booster holds the folding node at
-0.32 V because the vcgn replica's triode device drops more when hot. The NMOS cascode on the low
-output keeps 74 mV against a saturation voltage of 172 mV, and the PMOS cascode on the high output
-136 mV against 172 mV, so both sides fall to about 0.19 Mohm. The folding-node voltage must track the
-sink's saturation voltage more closely, and the fold and cascode devices need lower overdrive at hot.
-The row stands on the pending list until the corner work refits them. booster_n's A_fbk is also
-45.5 dB at ss_hot in that run's booster_loop, below its 48 dB budget.
+**Gain at the swing edges at ss_hot.** The first whole sign-off run gave a lowest gain of 59.45 dB at
++0.8 V at ss_hot (1.62 V, 85 C), against 86.3 to 90.3 dB at the other corners. Each output stack has
+only 0.41 V there, and the booster held the folding node at 0.32 V because the vcgn replica's triode
+device drops more when hot. The NMOS cascode on the low output kept 74 mV against a saturation voltage
+of 172 mV, and the PMOS cascode on the high output 136 mV against 172 mV, so both sides fell to about
+0.19 Mohm. Two changes fixed it. The sinks, sources and cascodes now run in moderate inversion, so
+their saturation voltage is near 0.125 V at ss_hot (sinks 194.4/0.8 um, sources 504/0.8 um, NMOS
+cascodes 128/0.7 um, PMOS cascodes 576/0.8 um). vcgn and vcgp now sit on a replica of the booster's
+common-gate device, a res_high_po margin of about 40 mV and a replica of the sink (source) that the
+mirrored current holds just inside triode, so the folding nodes follow the sinks' and sources' own
+saturation voltage. Over the four corners and ff devices at 1.62 V they sit 47 to 70 mV above the
+sink's saturation voltage and 55 to 67 mV above the source's. The lowest gain is now 86.95 dB at
+ss_hot (whole sign-off run of the schematic before layout).
 
-**Output resistance at ss_cold.** The low swing edge gives 5.9 Mohm per side at ss_cold against the
-7 Mohm budget. The gain there is still 83.6 dB (scratch DC sweep with an ideal CMFB), so the budget
-line is a warning, not a miss.
+**Tail current collapsed after the resize.** Scaling vbp's diode to the wider sources cut the tail
+from 481 to 274 uA at ss_hot, because the tail shares vbp. The tail now has the sources' current
+density (705.6/0.8 um), and the tail copy that sets vcmi follows it.
+
+**NMOS booster phase margin short at ff_hot.** The wider sinks and cascodes put more capacitance on
+the folding node, and the NMOS booster loop fell to 62.6 deg at ff_hot, limited by the mirror gates on
+the sense node. A 40/0.5 um mirror gives 65.4 deg for 1.3 dB less A_fbk. A mirror at L = 0.35 um gave
+67.4 deg but cut A_fbk to 44.4 dB at ss_hot, and a 27% larger band-limiting capacitor added only
+0.9 deg.
+
+**Cascode length against the folding-node pole.** NMOS cascodes at L = 1.0 um gave 69.3 deg in the
+booster loop but cut the open-loop phase margin at ff_hot to 57.9 deg, because the folding-node pole
+fell. L = 0.7 um with the sinks at L = 0.8 um (less drain junction on the folding node) gives
+65.4 deg open loop and 66.0 deg in the booster loop at ff_hot.
+
+**r12 below 10 kohm at the ss_hot swing edges (open).** The cascodes' own output resistance there is
+8.0 kohm (NMOS) and 4.2 kohm (PMOS), and L = 1.0 um gave only 7.7 kohm, because the cascodes sit only
+65 to 80 mV above their saturation voltage at the edges. A_fbk of 52.3 dB (NMOS) and 61.4 dB (PMOS)
+carries the gain to 86.95 dB all the same, so the budget line is a warning, not a miss.
 
 ## Bias chain
 
@@ -50,8 +69,26 @@ to match.
 vcmi down. At W = 40 um it keeps 0.320 V, and about 0.23 V with the input common mode 0.09 V above
 vcmi. This is the tightest headroom in the design.
 
-The bias chain has no self-biased loop, because every branch is fed from the iref mirror. It therefore
-has no start-up leg, and the startup bench shows it coming up from a supply ramp and from bias_en.
+**No state at zero current (start-up leg not drawn).** The folding-node references were expected to
+form a replica loop that can rest at zero current, which a start-up leg would have to break. As built,
+each replica branch is pushed by a mirrored copy of iref, so no branch waits on its own current. bias_hs
+alone was started with uic from all 16 combinations of vbn, vcgn, vbp and vcgp at the rails, at
+ss_cold and ff_hot, and every start reached the same point within 2 us (152.7 uA, vbn 0.732 V,
+vcgn 0.929 V at ss_cold; 166.5 uA, vbn 0.639 V, vcgn 0.848 V at ff_hot). These were one-off runs of a
+scratch deck, not kept. The startup bench runs three copies, on supply ramps of 1 us and 100 us and on a
+release by bias_en, and each must end at the same bias and OTA currents as the others, which catches a
+copy stuck at zero. At every corner they end 0.00 to 0.02% apart. A leg that never acts would be dead
+circuitry, so none is drawn, and the leg stands on the pending list.
+
+**Ringing in the start-up bench.** Trapezoidal integration left a step-to-step ringing of up to 2% in
+the metered supply currents, so a settled copy read 141.0 against 139.6 uA and the settling time came
+out near 98 us. The bench now integrates with Gear.
+
+**Under-resolved edge at ss_hot.** With a 5 ns step limit the release copy read 567 ns, because the
+OTA output runs to the low rail at 2.55 us with the CMFB held and kicks vmcn by 1.04% (0.64% at 1 ns
+steps). The fast ramp and the release are simulated over 4 us at 1 ns, and the slow ramp in its own
+run at 20 ns. The OTA's own wake-up (650 to 780 ns, the boosters charging their capacitors) is not the
+bias chain's, so the OTA ammeters are compared only at the end.
 
 ## Switches and clocks
 
