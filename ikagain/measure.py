@@ -157,6 +157,8 @@ def gain_against_swing(vin, vout, span):
     vin, vout = vin[order], vout[order]
     if vout[0] > -span / 2 or vout[-1] < span / 2:
         raise RecordError(f"output covers {vout[0]:.3f} to {vout[-1]:.3f} V, not +/-{span / 2:.3f} V")
+    if np.any(np.diff(vout) <= 0):
+        raise RecordError("two points of the sweep share one output voltage")
     slope = np.gradient(vin, vout)
     if np.any(slope == 0):
         raise RecordError("input does not move across part of the sweep")

@@ -44,8 +44,12 @@ def stage(args):
 
 def gain_swing(args):
     names = ["v-sweep", "v(vin)", "v(vout)"]
-    _, column = measure.read_record(record_path(args.record), names)
-    gain_db, where = measure.gain_against_swing(column["v(vin)"], column["v(vout)"], args.span)
+    vin, vout = [], []
+    for record in args.record:
+        _, column = measure.read_record(record_path(record), names)
+        vin.append(column["v(vin)"])
+        vout.append(column["v(vout)"])
+    gain_db, where = measure.gain_against_swing(np.concatenate(vin), np.concatenate(vout), args.span)
     print(f"min_gain_db = {gain_db:.2f}")
     print(f"min_gain_at_v = {where:.3f}")
     return 0
@@ -107,7 +111,8 @@ def main(argv=None):
     command.set_defaults(run=stage)
 
     command = commands.add_parser("gain_swing")
-    command.add_argument("--record", default="gain_swing.dat")
+    command.add_argument("--record", nargs="+",
+                         default=["gain_swing_low.dat", "gain_swing_middle.dat", "gain_swing_high.dat"])
     command.add_argument("--span", type=float, default=1.6)
     command.set_defaults(run=gain_swing)
 

@@ -170,6 +170,52 @@ def test_gain_against_swing_short_sweep():
         measure.gain_against_swing(vin[inside], vout[inside], 1.6)
 
 
+def test_gain_against_swing_repeated_output():
+    vin, vout = sweep(1e4, 1e4)
+    with pytest.raises(measure.RecordError, match="share"):
+        measure.gain_against_swing(np.append(vin, vin[5]), np.append(vout, vout[5]), 1.6)
+
+
+def split_sweep(low, high):
+    """A sweep of known gain in the deck's three records: fine at the edges, coarse in the middle."""
+    vin, vout = sweep(low, high)
+    targets = np.round(vout, 3)
+    parts = {
+        "gain_swing_low.dat": (targets >= -0.82) & (targets <= -0.71),
+        "gain_swing_middle.dat": np.isin(targets, np.round(np.arange(-0.7, 0.71, 0.1), 3)),
+        "gain_swing_high.dat": (targets >= 0.71) & (targets <= 0.82),
+    }
+    return {name: (targets[keep], vin[keep], vout[keep]) for name, keep in parts.items()}
+
+
+@pytest.mark.parametrize("low, high, side", [(2e3, 1e4, -1), (1e4, 2e3, 1)])
+def test_post_gain_swing_joins_the_records(tmp_path, monkeypatch, capsys, low, high, side):
+    for name, (target, vin, vout) in split_sweep(low, high).items():
+        write_record(tmp_path / name, {"v-sweep": target, "v(vin)": vin, "v(vout)": vout})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["gain_swing"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    worst = 20 * math.log10(np.interp(0.8 * side, [-0.9, 0.9], [low, high]))
+    assert float(printed["min_gain_db"]) == pytest.approx(worst, abs=0.05)
+    assert float(printed["min_gain_at_v"]) == pytest.approx(0.8 * side, abs=1e-3)
+
+
+def test_post_gain_swing_fails_without_a_record(tmp_path, monkeypatch):
+    for name, (target, vin, vout) in split_sweep(1e4, 1e4).items():
+        if name != "gain_swing_middle.dat":
+            write_record(tmp_path / name, {"v-sweep": target, "v(vin)": vin, "v(vout)": vout})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["gain_swing"]) == 1
+
+
+def test_post_gain_swing_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    for name, (target, vin, vout) in split_sweep(1e4, 1e4).items():
+        write_record(tmp_path / name, {"v-sweep": target, "v(vin)": vin, "v(vout)": vout})
+    (tmp_path / "gain_swing_high.dat").write_text((CASES / "garbled_record.dat").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["gain_swing"]) == 1
+
+
 # post-processing commands
 
 def test_post_settling_prints_figure(tmp_path, monkeypatch, capsys):
