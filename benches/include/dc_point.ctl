@@ -2,7 +2,10 @@
 set num_threads=1
 
 * Clocked DC point
-tran 1n 4u
+* The output common mode is still 6 to 8 mV off its final value at 4 us at ss_cold and ss_hot, which
+* moves the gain at the swing edges by 1.5 dB at ss_hot. At 10 us it is within 0.1 mV. The 4 ns
+* print step lets the steps grow between clock edges and moves the end state by under 0.01 mV.
+tran 4n 10u
 let last = length(time) - 1
 let cm_tran = (v(outp)[last] + v(outn)[last]) / 2
 let hold_tran = cm_tran - v(cmc)[last]
