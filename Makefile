@@ -49,3 +49,7 @@ check: all test signoff
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: all
+	$(PYTHON) tools/crossings.py
