@@ -6,6 +6,11 @@ bvout vout 0 v=v(outp)-v(outn)
 iout_test_p 0 outp dc 0 ac 0
 iout_test_n 0 outn dc 0 ac 0
 
+* Common-mode loop held for the output resistance
+* Raised to 1 F before the AC analyses, so the control input sits at AC ground at 10 Hz and each
+* output shows its own resistance. Until then it is negligible.
+ccm_hold cmc_ota 0 1e-18
+
 * Output stack replica
 * The extracted core has its devices renumbered, so saturation voltages are read from a copy of the
 * schematic's ota_main whose ports follow the core's ports and labelled nets. The copy is fed by
@@ -46,56 +51,38 @@ dc vtarget 0.71 0.82 0.01
 wrdata gain_swing_high.dat v(vin) v(vout)
 
 * Output resistance of each side, and headroom of the squeezed devices, at +0.8 V
-* Each output is driven in turn. A side's own resistance is 1/(Y11 - Y12) of the two-port, which
-* takes out the common-mode loop that couples the outputs. At 10 Hz the impedances are real to
-* within 0.2%, so their real parts are carried from one analysis to the next as variables.
+alter ccm_hold 1
 alter vac_in acmag=0
 alter vtarget dc=0.8
 alter iout_test_p acmag=1
 ac lin 1 10 10
+let rout_p_high_mohm = abs(v(outp)) / 1e6
 let headroom_high_src_p_mv = 1e3 * (@m.xreplica.xmsrcp.msky130_fd_pr__pfet_01v8[vds] - @m.xreplica.xmsrcp.msky130_fd_pr__pfet_01v8[vdsat])
 let headroom_high_pcas_p_mv = 1e3 * (@m.xreplica.xmpcasp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xreplica.xmpcasp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom_high_ncas_n_mv = 1e3 * (@m.xreplica.xmncasn.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xmncasn.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_high_sink_n_mv = 1e3 * (@m.xreplica.xmsinkn.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xmsinkn.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_high_ctl_n_mv = 1e3 * (@m.xreplica.xmctln.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xmctln.msky130_fd_pr__nfet_01v8[vdsat])
-print headroom_high_src_p_mv headroom_high_pcas_p_mv headroom_high_ncas_n_mv headroom_high_sink_n_mv headroom_high_ctl_n_mv
-let z11 = real(v(outp))
-let z21 = real(v(outn))
-set z11 = "$&z11"
-set z21 = "$&z21"
+print rout_p_high_mohm headroom_high_src_p_mv headroom_high_pcas_p_mv headroom_high_ncas_n_mv headroom_high_sink_n_mv headroom_high_ctl_n_mv
 alter iout_test_p acmag=0
 alter iout_test_n acmag=1
 ac lin 1 10 10
-let z12 = real(v(outp))
-let z22 = real(v(outn))
-let det = ($z11) * z22 - z12 * ($z21)
-let rout_p_high_mohm = det / (z22 + z12) / 1e6
-let rout_n_high_mohm = det / (($z11) + ($z21)) / 1e6
-print rout_p_high_mohm rout_n_high_mohm
+let rout_n_high_mohm = abs(v(outn)) / 1e6
+print rout_n_high_mohm
 
 * The same at -0.8 V, where the other device of each pair is squeezed
 alter vtarget dc=-0.8
-alter iout_test_n acmag=0
-alter iout_test_p acmag=1
 ac lin 1 10 10
+let rout_n_low_mohm = abs(v(outn)) / 1e6
 let headroom_low_src_n_mv = 1e3 * (@m.xreplica.xmsrcn.msky130_fd_pr__pfet_01v8[vds] - @m.xreplica.xmsrcn.msky130_fd_pr__pfet_01v8[vdsat])
 let headroom_low_pcas_n_mv = 1e3 * (@m.xreplica.xmpcasn.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xreplica.xmpcasn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom_low_ncas_p_mv = 1e3 * (@m.xreplica.xmncasp.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xmncasp.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_low_sink_p_mv = 1e3 * (@m.xreplica.xmsinkp.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xmsinkp.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom_low_ctl_p_mv = 1e3 * (@m.xreplica.xmctlp.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xmctlp.msky130_fd_pr__nfet_01v8[vdsat])
-print headroom_low_src_n_mv headroom_low_pcas_n_mv headroom_low_ncas_p_mv headroom_low_sink_p_mv headroom_low_ctl_p_mv
-let z11 = real(v(outp))
-let z21 = real(v(outn))
-set z11 = "$&z11"
-set z21 = "$&z21"
-alter iout_test_p acmag=0
-alter iout_test_n acmag=1
+print rout_n_low_mohm headroom_low_src_n_mv headroom_low_pcas_n_mv headroom_low_ncas_p_mv headroom_low_sink_p_mv headroom_low_ctl_p_mv
+alter iout_test_n acmag=0
+alter iout_test_p acmag=1
 ac lin 1 10 10
-let z12 = real(v(outp))
-let z22 = real(v(outn))
-let det = ($z11) * z22 - z12 * ($z21)
-let rout_p_low_mohm = det / (z22 + z12) / 1e6
-let rout_n_low_mohm = det / (($z11) + ($z21)) / 1e6
-print rout_p_low_mohm rout_n_low_mohm
+let rout_p_low_mohm = abs(v(outp)) / 1e6
+print rout_p_low_mohm
 .endc
 .end
