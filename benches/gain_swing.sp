@@ -11,10 +11,11 @@ iout_test_n 0 outn dc 0 ac 0
 * output shows its own resistance. Until then it is negligible.
 ccm_hold cmc_ota 0 1e-18
 
-* Output stack replica
+* Replica of ota_main
 * The extracted core has its devices renumbered, so saturation voltages are read from a copy of the
 * schematic's ota_main whose ports follow the core's ports and labelled nets. The copy is fed by
-* the bench and never loads the core.
+* the bench and never loads the core. In a mismatch run it draws its own mismatch, so its
+* saturation voltages are off by that draw.
 .include $ROOT/build/netlist/ota_main.spice
 xreplica vdd 0 replica_xp replica_xn replica_outp replica_outn replica_cmc replica_vbp replica_vbn
 + replica_nfoldp replica_nfoldn replica_ngatep replica_ngaten replica_pfoldp replica_pfoldn
