@@ -6,9 +6,9 @@ NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test stage check signoff switch_ron clean
+.PHONY: all netlists cosim test stage check signoff switch_ron clean layout layout_png
 
-all: netlists cosim
+all: netlists cosim layout
 
 # netlists
 netlists: $(LEAVES:%=$(NETLIST)/%.spice) $(NETLIST)/ota_core.spice $(CELLS:%=build/lvs/%.spice)
@@ -46,6 +46,20 @@ signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: all test signoff
+
+# ota_core layout from its Magic script; a script error leaves no GDS, so the check below fails
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ota_core.gds
+
+build/layout/ota_core.gds: layout/ota_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null > build/layout/ota_core.log 2>&1
+	@test -s $@ || { grep -i error build/layout/ota_core.log >&2; echo "layout: no $@" >&2; exit 1; }
+
+layout_png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=build/layout/ota_core.gds -rd png=doc/ota_core_layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,750 @@
+# ota_core layout: folded-cascode OTA with its four boosters, drawn from the kit's device generators
+#
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_core.tcl
+# writes build/layout/ota_core.gds (OTA_LAYOUT_OUT overrides the folder)
+
+# Device sizes: model, total W, L, fingers (W/nf is one finger)
+set sizes {
+    tail      {pfet_01v8      378    0.8  45}
+    input     {pfet_01v8_lvt  280    0.6  20}
+    sink      {nfet_01v8      67.5   1    27}
+    ctl       {nfet_01v8      67.5   1    27}
+    ncas      {nfet_01v8      72     0.5  8}
+    pcas      {pfet_01v8_lvt  312    0.6  24}
+    src       {pfet_01v8      260.4  0.8  31}
+
+    bn_invn   {nfet_01v8      0.5    0.15 1}
+    bn_invp   {pfet_01v8      1      0.15 1}
+    bn_head   {pfet_01v8      40     0.15 8}
+    bn_cg     {nfet_01v8      18     0.5  6}
+    bn_mir    {pfet_01v8_lvt  60     0.5  6}
+    bn_lk     {nfet_01v8      18     0.5  6}
+    bn_ls     {nfet_01v8      15     1    6}
+    bn_clamp  {nfet_01v8      1      0.15 1}
+
+    bp_foot   {nfet_01v8      10     0.15 2}
+    bp_cg     {pfet_01v8_lvt  78     0.6  6}
+    bp_mir    {nfet_01v8      9      0.5  6}
+    bp_lk     {pfet_01v8_lvt  78     0.6  6}
+    bp_ls     {pfet_01v8      50.4   0.8  6}
+    bp_clamp  {pfet_01v8      2      0.15 1}
+}
+
+# Band-limiting MIM capacitors (W, L) and cascode-gate straps (metal-1 W, L)
+set band_cap {24 24}
+set strap {0.5 4}
+
+drc off
+undo disable
+set out_dir [expr {[info exists env(OTA_LAYOUT_OUT)] ? $env(OTA_LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+
+# Drawing rules used by the wiring
+set track 0.8        ;# bus pitch, metal 2
+set bus_w 0.5
+set stripe_w 0.26
+set vert_w 0.5       ;# metal-3 verticals and metal-4 horizontals
+set island_gap 0.6   ;# contact centre to contact centre across a diffusion break
+set segment_gap 1.2
+set ring_w 0.5
+set ring_margin 0.7
+
+proc snap5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# Local frame: x is mirrored about origin_x when mirror is -1
+set origin_x 0
+set mirror 1
+proc X {x} { return [expr {$::origin_x + $::mirror * $x}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    set a [snap5 [X $x0]]
+    set b [snap5 [X $x1]]
+    if {$a > $b} { lassign [list $a $b] b a }
+    if {$y0 > $y1} { lassign [list $y0 $y1] y1 y0 }
+    box values ${a}um [snap5 $y0]um ${b}um [snap5 $y1]um
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set h [expr {$side / 2.0}]
+    rect $layer [expr {$x - $::mirror * $h}] [expr {$y - $h}] [expr {$x + $::mirror * $h}] [expr {$y + $h}]
+}
+
+# Finger cells
+
+set finger_info [dict create]
+
+proc finger_cell {model w l} {
+    set name [string map {. p} "f_${model}_${w}_${l}"]
+    if {[dict exists $::finger_info $name]} { return $name }
+    load $name
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $w l $l nf 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]]
+    sky130::sky130_fd_pr__${model}_draw $params
+    set diff [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
+    box values -100um -100um 100um 100um
+    select clear
+    select area $diff
+    set d [select bbox]
+    select clear
+    select area pc
+    set p [select bbox]
+    select clear
+    dict set ::finger_info $name [list \
+        [expr {[lindex $d 1] / 200.0}] [expr {[lindex $d 3] / 200.0}] \
+        [expr {[lindex $p 1] / 200.0}] [expr {[lindex $p 3] / 200.0}]]
+    return $name
+}
+
+proc place_cell {name x y {flip 0}} {
+    set orient [expr {($flip != ($::mirror < 0)) ? "h" : "0"}]
+    getcell $name child 0 0 parent [snap5 [X $x]]um [snap5 $y]um $orient
+}
+
+# Bus registry: net -> list of {layer y x0 x1}, verticals: list of {net x y0 y1}
+
+set buses [dict create]
+set verticals {}
+set horizontals {}
+
+proc add_bus {net y x0 x1} {
+    set a [X $x0]
+    set b [X $x1]
+    if {$a > $b} { lassign [list $a $b] b a }
+    dict lappend ::buses $net [list $y $a $b]
+    set save_o $::origin_x
+    set save_m $::mirror
+    set ::origin_x 0
+    set ::mirror 1
+    set h [expr {$::bus_w / 2.0}]
+    rect m2 $a [expr {$y - $h}] $b [expr {$y + $h}]
+    set ::origin_x $save_o
+    set ::mirror $save_m
+}
+
+# Rows
+#
+# A row is begun with its source/drain nets (buses below, nearest first) and gate nets (buses above).
+# Segments then place islands of fingers on a common diffusion bottom, and row_end wires every
+# contact and gate to its bus and draws the tap ring.
+
+proc row_begin {kind base sd_nets gate_nets ring_net} {
+    if {[lsearch $sd_nets $ring_net] < 0} { lappend sd_nets $ring_net }
+    set ::row [dict create kind $kind base $base sd $sd_nets gates $gate_nets ring $ring_net \
+        contacts {} fingers {} xmin 1e9 xmax -1e9 pad_top -1e9 dummies {}]
+    set depth [expr {$::ring_w + $::ring_margin + ([llength $sd_nets] - 1) * $::track + $::bus_w / 2.0 + 0.8}]
+    dict set ::row ydiff [snap5 [expr {$base + $depth}]]
+    return [dict get $::row ydiff]
+}
+
+# islands: list of {c0 g1 c1 g2 c2 ...}; with dummies, a dummy finger closes each end of the segment
+proc with_dummies {islands} {
+    set first [lindex $islands 0]
+    set last [lindex $islands end]
+    set first [concat [list [lindex $first 0] DUMMY] $first]
+    if {[llength $islands] == 1} {
+        set last $first
+    }
+    set last [concat $last [list DUMMY [lindex $last end]]]
+    if {[llength $islands] == 1} { return [list $last] }
+    return [concat [list $first] [lrange $islands 1 end-1] [list $last]]
+}
+
+proc pitch_of {key} { return [expr {[lindex [dict get $::sizes $key] 2] + 0.29}] }
+
+# contact-centre span of a segment
+proc span {key islands {dummies 1}} {
+    if {$dummies} { set islands [with_dummies $islands] }
+    set total [expr {([llength $islands] - 1) * $::island_gap}]
+    foreach island $islands {
+        set total [expr {$total + ([llength $island] - 1) / 2 * [pitch_of $key]}]
+    }
+    return $total
+}
+
+proc segment {key x islands {dummies 1}} {
+    lassign [dict get $::sizes $key] model total l nf
+    set w [snap5 [expr {double($total) / $nf}]]
+    set cell [finger_cell $model $w $l]
+    lassign [dict get $::finger_info $cell] dy0 dy1 py0 py1
+    set ydiff [dict get $::row ydiff]
+    set pitch [pitch_of $key]
+    set half [expr {$pitch / 2.0}]
+    if {$dummies} { set islands [with_dummies $islands] }
+    set cx $x
+    set first 1
+    foreach island $islands {
+        if {!$first} { set cx [expr {$cx + $::island_gap}] }
+        set first 0
+        set n [expr {([llength $island] - 1) / 2}]
+        for {set i 0} {$i <= $n} {incr i} {
+            set net [lindex $island [expr {2 * $i}]]
+            set xc [expr {$cx + $i * $pitch}]
+            dict lappend ::row contacts [list $xc $net]
+            if {$i < $n} {
+                set gate [lindex $island [expr {2 * $i + 1}]]
+                set xf [expr {$xc + $half}]
+                place_cell $cell $xf [expr {$ydiff - $dy0}]
+                set top [expr {$ydiff - $dy0 + $py1}]
+                set bottom [expr {$ydiff - $dy0 + $py0}]
+                if {$gate eq "DUMMY"} {
+                    set outer [expr {$i == 0 ? $xc : $xc + $pitch}]
+                    dict lappend ::row dummies [list $xf $outer [expr {$ydiff + ($dy1 - $dy0) - 0.4}] $top]
+                } else {
+                    dict lappend ::row fingers [list $xf $gate $bottom $top]
+                }
+                if {$top > [dict get $::row pad_top]} { dict set ::row pad_top $top }
+            }
+        }
+        set xmin [expr {$cx - 0.3}]
+        set cx [expr {$cx + $n * $pitch}]
+        set xmax [expr {$cx + 0.3}]
+        if {$xmin < [dict get $::row xmin]} { dict set ::row xmin $xmin }
+        if {$xmax > [dict get $::row xmax]} { dict set ::row xmax $xmax }
+    }
+    return [expr {$cx + $::segment_gap}]
+}
+
+# buses of the row reach at least from x0 to x1
+proc reach {x0 x1} {
+    if {$x0 < [dict get $::row xmin]} { dict set ::row xmin $x0 }
+    if {$x1 > [dict get $::row xmax]} { dict set ::row xmax $x1 }
+}
+
+proc via1 {x y} { square v1 $x $y 0.26 }
+proc via2 {x y} { square v2 $x $y 0.28 }
+proc via3 {x y} { square v3 $x $y 0.32 }
+
+proc row_end {} {
+    dict with ::row {}
+    set sw [expr {$::stripe_w / 2.0}]
+    set bx0 [expr {$xmin - 0.3}]
+    set bx1 [expr {$xmax + 0.3}]
+
+    # source and drain stripes down to their buses
+    set k 0
+    foreach net $sd {
+        set y [expr {$ydiff - 0.8 - $k * $::track}]
+        set sdy($net) $y
+        incr k
+    }
+    set bottom_bus [expr {$ydiff - 0.8 - ($k - 1) * $::track}]
+    set done {}
+    foreach c $contacts {
+        lassign $c xc net
+        if {[lsearch $done $xc] >= 0} continue
+        lappend done $xc
+        if {![info exists sdy($net)]} { error "row at $base: no bus for contact net $net" }
+        set y $sdy($net)
+        rect m1 [expr {$xc - $sw}] [expr {$ydiff + 0.3}] [expr {$xc + $sw}] [expr {$y - $::bus_w / 2.0}]
+        via1 $xc $y
+    }
+
+    # dummies: gate pad hooked to the outer contact
+    foreach d $dummies {
+        lassign $d xf outer ylow ytop
+        rect m1 [expr {$outer - $sw}] $ylow [expr {$outer + $sw}] $ytop
+        rect m1 $xf [expr {$ytop - 0.26}] $outer $ytop
+    }
+
+    # gate stubs up to their buses
+    set k 0
+    foreach net $gates {
+        set y [expr {$pad_top + 0.7 + $k * $::track}]
+        set gy($net) $y
+        incr k
+    }
+    set top_bus [expr {$k > 0 ? $pad_top + 0.7 + ($k - 1) * $::track : $pad_top}]
+    foreach f $fingers {
+        lassign $f xf net pb pt
+        if {![info exists gy($net)]} { error "row at $base: no bus for gate net $net" }
+        set y $gy($net)
+        rect m1 [expr {$xf - $sw}] $pb [expr {$xf + $sw}] [expr {$y + $::bus_w / 2.0}]
+        via1 $xf $y
+    }
+
+    # tap ring
+    set ry0 [expr {$bottom_bus - $::bus_w / 2.0 - $::ring_margin - $::ring_w}]
+    set ry1 [expr {$top_bus + $::bus_w / 2.0 + $::ring_margin + $::ring_w}]
+    set rx0 [expr {$bx0 - $::ring_margin - $::ring_w}]
+    set rx1 [expr {$bx1 + $::ring_margin + $::ring_w}]
+    ring $kind $rx0 $ry0 $rx1 $ry1
+
+    # buses, the ring net's reaching the ring's sides
+    foreach net $sd {
+        if {$net eq $ring} {
+            add_bus $net $sdy($net) [expr {$rx0 + 0.1}] [expr {$rx1 - 0.1}]
+            via1 [expr {$rx0 + $::ring_w / 2.0}] $sdy($net)
+            via1 [expr {$rx1 - $::ring_w / 2.0}] $sdy($net)
+        } else {
+            add_bus $net $sdy($net) $bx0 $bx1
+        }
+    }
+    foreach net $gates {
+        add_bus $net $gy($net) $bx0 $bx1
+    }
+    return [list $rx0 $ry0 $rx1 $ry1]
+}
+
+# Tap ring of width ring_w, outer edge on the given box; n rings sit in their own n-well
+proc ring {kind x0 y0 x1 y1} {
+    set w $::ring_w
+    if {$kind eq "p"} {
+        set tap nsd
+        set cont nsc
+        rect nwell [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
+    } else {
+        set tap psd
+        set cont psc
+    }
+    set c [expr {($w - 0.17) / 2.0}]
+    foreach side [list \
+        [list $x0 $y0 $x1 [expr {$y0 + $w}]] \
+        [list $x0 [expr {$y1 - $w}] $x1 $y1] \
+        [list $x0 $y0 [expr {$x0 + $w}] $y1] \
+        [list [expr {$x1 - $w}] $y0 $x1 $y1]] {
+        lassign $side a b e f
+        rect $tap $a $b $e $f
+        rect li $a $b $e $f
+        rect m1 $a $b $e $f
+    }
+    foreach side [list \
+        [list [expr {$x0 + $c}] [expr {$y0 + $c}] [expr {$x1 - $c}] [expr {$y0 + $w - $c}]] \
+        [list [expr {$x0 + $c}] [expr {$y1 - $w + $c}] [expr {$x1 - $c}] [expr {$y1 - $c}]] \
+        [list [expr {$x0 + $c}] [expr {$y0 + $c}] [expr {$x0 + $w - $c}] [expr {$y1 - $c}]] \
+        [list [expr {$x1 - $w + $c}] [expr {$y0 + $c}] [expr {$x1 - $c}] [expr {$y1 - $c}]]] {
+        lassign $side a b e f
+        rect $cont $a $b $e $f
+        rect mcon $a $b $e $f
+    }
+}
+
+# Metal-3 verticals and metal-4 horizontals, with vias where they cross their own net
+
+proc crossing {list net a0 a1 b0 b1 gap what} {
+    foreach v $list {
+        lassign $v other p q r s
+        if {$other eq $net} continue
+        if {$a0 < $q + $gap && $a1 > $p - $gap && $b0 < $s + $gap && $b1 > $r - $gap} {
+            error "$what of $net at [format %.2f [expr {($a0 + $a1) / 2}]] runs into $other"
+        }
+    }
+}
+
+proc vert {net x y0 y1} {
+    set xg [X $x]
+    set h [expr {$::vert_w / 2.0}]
+    if {$y0 > $y1} { lassign [list $y0 $y1] y1 y0 }
+    crossing $::verticals $net [expr {$xg - $h}] [expr {$xg + $h}] $y0 $y1 0.3 "vertical"
+    lappend ::verticals [list $net [expr {$xg - $h}] [expr {$xg + $h}] $y0 $y1]
+    rect m3 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+    set hits 0
+    foreach b [dict get $::buses $net] {
+        lassign $b y a e
+        if {$y >= $y0 - 0.01 && $y <= $y1 + 0.01 && $xg - 0.2 >= $a && $xg + 0.2 <= $e} {
+            via2 $x $y
+            incr hits
+        }
+    }
+    return $hits
+}
+
+# metal-3 vertical through every bus of net that x reaches
+proc tie {net x {extra {}}} {
+    set xg [X $x]
+    set ys $extra
+    foreach b [dict get $::buses $net] {
+        lassign $b y a e
+        if {$xg - 0.2 >= $a && $xg + 0.2 <= $e} { lappend ys $y }
+    }
+    if {[llength $ys] < 2} { error "join $net at $x reaches [llength $ys] bus" }
+    set ys [lsort -real $ys]
+    set h [expr {$::bus_w / 2.0}]
+    vert $net $x [expr {[lindex $ys 0] - $h}] [expr {[lindex $ys end] + $h}]
+}
+
+proc horz {net y x0 x1 {least 2}} {
+    set a [X $x0]
+    set b [X $x1]
+    if {$a > $b} { lassign [list $a $b] b a }
+    set h [expr {$::vert_w / 2.0}]
+    crossing $::horizontals $net $a $b [expr {$y - $h}] [expr {$y + $h}] 0.3 "horizontal"
+    lappend ::horizontals [list $net $a $b [expr {$y - $h}] [expr {$y + $h}]]
+    set save_o $::origin_x
+    set save_m $::mirror
+    set ::origin_x 0
+    set ::mirror 1
+    rect m4 [expr {$a - $h}] [expr {$y - $h}] [expr {$b + $h}] [expr {$y + $h}]
+    set hits 0
+    foreach v $::verticals {
+        lassign $v other p q r s
+        set xc [expr {($p + $q) / 2.0}]
+        if {$other eq $net && $xc >= $a - 0.01 && $xc <= $b + 0.01 && $y >= $r + 0.2 && $y <= $s - 0.2} {
+            via3 $xc $y
+            incr hits
+        }
+    }
+    set ::origin_x $save_o
+    set ::mirror $save_m
+    if {$hits < $least} { error "horizontal $net at $y meets $hits verticals" }
+}
+
+# Finger patterns
+
+# common source: nf fingers of gate g from source s to drain d; an odd finger leaves d at the left end
+proc common_source {s g d nf} {
+    set seq [expr {$nf % 2 ? [list $d $g $s] : [list $s]}]
+    for {set i 0} {$i < $nf / 2} {incr i} { lappend seq $g $d $g $s }
+    return $seq
+}
+
+proc repeat {n body} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { set out [concat $out $body] }
+    return $out
+}
+
+# boosters: ports map onto the core's nets, inner nets take the instance name as prefix
+proc N {name} {
+    if {$name eq "DUMMY"} { return $name }
+    if {[dict exists $::ports $name]} { return [dict get $::ports $name] }
+    return "${::prefix}_$name"
+}
+proc NL {list} { return [lmap item $list {N $item}] }
+
+# channel slots, metal-3 verticals on the inner side of each booster
+proc slot {k} { return [expr {0.8 + $k * 1.0}] }
+set channel_w 10.6
+
+proc mos_pair_units {a b n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$i % 2 ? $b : $a}] }
+    return $out
+}
+
+# mirror stack: top, input and output branches interleaved on one diffusion
+proc mirror_island {top in out nf} {
+    set seq [list $top]
+    for {set i 0} {$i < $nf} {incr i 2} {
+        foreach unit [list $in $out] { set seq [concat $seq $unit] }
+    }
+    return $seq
+}
+
+proc booster_n {name ox mir base port_map} {
+    set ::prefix $name
+    set ::ports $port_map
+    set ::origin_x $ox
+    set ::mirror $mir
+    set x0 [expr {$::channel_w + 0.5}]
+    set nf [lindex [dict get $::sizes bn_mir] 3]
+
+    # NMOS row: sense and load devices, enable inverter and gate clamp
+    row_begin n $base [NL {fold sense load gate vss enb}] [NL {vcgn vbn boost_en enb}] [N vss]
+    set x [segment bn_cg $x0 [list [NL [common_source fold vcgn sense [lindex [dict get $::sizes bn_cg] 3]]]]]
+    set x [segment bn_lk $x [list [NL [common_source load vcgn gate [lindex [dict get $::sizes bn_lk] 3]]]]]
+    set x [segment bn_ls $x [list [NL [common_source vss vbn load [lindex [dict get $::sizes bn_ls] 3]]]]]
+    set x [segment bn_invn $x [list [NL {vss boost_en enb}]] 0]
+    set x [segment bn_clamp $x [list [NL {vss enb gate}]] 0]
+    set nrow_x $x
+    reach 0 0
+    lassign [row_end] - - n_right n_top
+
+    # PMOS row: mirror, head switch and inverter
+    set in  [NL {sense mirin vmcn sense vmcn mirin sense top}]
+    set out [NL {sense mirout vmcn gate vmcn mirout sense top}]
+    row_begin p [expr {$n_top + 1.6}] [NL {top mirin sense mirout gate vdd enb}] [NL {sense vmcn boost_en enb}] [N vdd]
+    set x [segment bn_mir $x0 [list [mirror_island [N top] $in $out $nf]]]
+    set head {}
+    for {set i 0} {$i < [lindex [dict get $::sizes bn_head] 3]} {incr i} { lappend head [NL {vdd enb top}] }
+    set x [segment bn_head $x $head 0]
+    set x [segment bn_invp $x [list [NL {vdd boost_en enb}]] 0]
+    reach 0 [expr {$nrow_x - $::segment_gap}]
+    lassign [row_end] - - p_right p_top
+
+    foreach {k net} {0 fold 1 vss 2 vbn 3 sense 4 enb 5 gate 6 vcgn 7 vmcn 8 boost_en 9 vdd} {
+        set slot_x($net) [slot $k]
+    }
+    foreach net {sense enb} { tie [N $net] $slot_x($net) }
+    return [list $n_top $p_top [expr {max($n_right, $p_right)}]]
+}
+
+proc booster_p {name ox mir base port_map} {
+    set ::prefix $name
+    set ::ports $port_map
+    set ::origin_x $ox
+    set ::mirror $mir
+    set x0 [expr {$::channel_w + 0.5}]
+    set nf [lindex [dict get $::sizes bp_mir] 3]
+
+    # NMOS row: mirror and foot switch
+    set in  [NL {sense mirin vmcp sense vmcp mirin sense bottom}]
+    set out [NL {sense mirout vmcp gate vmcp mirout sense bottom}]
+    row_begin n $base [NL {bottom mirin sense mirout gate vss}] [NL {sense vmcp boost_en}] [N vss]
+    set x [segment bp_mir $x0 [list [mirror_island [N bottom] $in $out $nf]]]
+    set foot {}
+    for {set i 0} {$i < [lindex [dict get $::sizes bp_foot] 3]} {incr i} { lappend foot [NL {vss boost_en bottom}] }
+    set x [segment bp_foot $x $foot 0]
+    set nrow_x $x
+    reach 0 0
+    lassign [row_end] - - n_right n_top
+
+    # PMOS row: sense and load devices, gate clamp
+    row_begin p [expr {$n_top + 1.6}] [NL {fold sense load gate vdd}] [NL {vcgp vbp boost_en}] [N vdd]
+    set x [segment bp_cg $x0 [list [NL [common_source fold vcgp sense [lindex [dict get $::sizes bp_cg] 3]]]]]
+    set x [segment bp_lk $x [list [NL [common_source load vcgp gate [lindex [dict get $::sizes bp_lk] 3]]]]]
+    set x [segment bp_ls $x [list [NL [common_source vdd vbp load [lindex [dict get $::sizes bp_ls] 3]]]]]
+    set x [segment bp_clamp $x [list [NL {vdd boost_en gate}]] 0]
+    reach 0 [expr {$nrow_x - $::segment_gap}]
+    lassign [row_end] - - p_right p_top
+
+    foreach net {sense boost_en} { tie [N $net] [slot [expr {$net eq "sense" ? 3 : 8}]] }
+    return [list $n_top $p_top [expr {max($n_right, $p_right)}]]
+}
+
+# MIM capacitor cell, top plate to the booster output through metal 4
+proc cap_cell {} {
+    set name band_cap
+    if {[dict exists $::finger_info $name]} { return $name }
+    load $name
+    lassign $::band_cap w l
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    box values -100um -100um 100um 100um
+    select clear
+    select area mimcap
+    set c [select bbox]
+    select clear
+    select area m3
+    set b [select bbox]
+    select clear
+    dict set ::finger_info $name [lmap v [concat $c $b] {expr {$v / 200.0}}]
+    return $name
+}
+
+# metal-1 strap resistor, vertical, from (x, y) up by its length, with via stacks to metal 3 at both ends
+proc strap_at {x y} {
+    lassign $::strap w l
+    set h [expr {$w / 2.0}]
+    rect rm1 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y + $l}]
+    rect m1 [expr {$x - $h}] [expr {$y - 0.5}] [expr {$x + $h}] $y
+    rect m1 [expr {$x - $h}] [expr {$y + $l}] [expr {$x + $h}] [expr {$y + $l + 0.5}]
+    foreach yv [list [expr {$y - 0.25}] [expr {$y + $l + 0.25}]] {
+        via1 $x $yv
+        rect m2 [expr {$x - 0.25}] [expr {$yv - 0.25}] [expr {$x + 0.25}] [expr {$yv + 0.25}]
+        via2 $x $yv
+    }
+    return [list [expr {$y - 0.25}] [expr {$y + $l + 0.25}]]
+}
+
+# Floorplan, bottom to top: NMOS sinks, NMOS cascodes with booster_n beside them, input pair,
+# PMOS cascodes with booster_p beside them, PMOS sources, tail source
+
+# every device cell first, then the core
+dict for {key value} $sizes {
+    lassign $value model total l nf
+    finger_cell $model [snap5 [expr {double($total) / $nf}]] $l
+}
+set cap [cap_cell]
+load ota_core_draw
+set ::prefix ""
+set ::ports {}
+
+proc centred {key islands {dummies 1}} { return [expr {-[span $key $islands $dummies] / 2.0}] }
+
+proc main_frame {} {
+    set ::origin_x 0
+    set ::mirror 1
+    set ::prefix ""
+    set ::ports {}
+}
+
+# NMOS sinks and CMFB halves: one sink and one CMFB finger share each drain
+main_frame
+set nf_sink [lindex [dict get $sizes sink] 3]
+set sink_units {}
+for {set i 0} {$i < 2 * $nf_sink} {incr i} {
+    if {$i % 2} { lappend sink_units {cmc nfoldn vbn vss} } else { lappend sink_units {vbn nfoldp cmc vss} }
+}
+set sink_island [concat vss {*}$sink_units]
+row_begin n 0 {vss nfoldp nfoldn} {vbn cmc} vss
+segment sink [centred sink [list $sink_island]] [list $sink_island]
+lassign [row_end] sink_x0 - sink_x1 sink_top
+
+# cascode pairs: two-finger units around each drain, two units an island, the sides alternating
+proc cascode_islands {sa ga da sb gb db nf} {
+    if {$nf % 2} { error "cascode finger count $nf is odd" }
+    set units [expr {$nf / 2}]
+    set islands {}
+    for {set done 0} {$done < $units} {incr done 2} {
+        set count [expr {min(2, $units - $done)}]
+        foreach {s g d} [list $sa $ga $da $sb $gb $db] {
+            set island [list $s]
+            for {set i 0} {$i < $count} {incr i} { lappend island $g $d $g $s }
+            lappend islands $island
+        }
+    }
+    return $islands
+}
+
+# NMOS cascodes
+main_frame
+set gap 2.0
+set ncas_islands [cascode_islands nfoldp ngatep outp nfoldn ngaten outn [lindex [dict get $sizes ncas] 3]]
+row_begin n [expr {$sink_top + $gap}] {nfoldp nfoldn outp outn} {ngatep ngaten} vss
+segment ncas [centred ncas $ncas_islands] $ncas_islands
+lassign [row_end] ncas_x0 - ncas_x1 ncas_top
+
+# input pair, common centroid: ABBA over BAAB
+set nf_in [lindex [dict get $sizes input] 3]
+if {$nf_in % 4} { error "input pair finger count $nf_in does not fill two rows" }
+set unit_a {xp nfoldn xp tail}
+set unit_b {xn nfoldp xn tail}
+set input_top $ncas_top
+set input_x1 0
+foreach first {b a} {
+    set island {tail}
+    for {set i 0} {$i < $nf_in / 2} {incr i} {
+        set a_here [expr {($i % 4 == 0 || $i % 4 == 3) == ($first eq "a")}]
+        set island [concat $island [expr {$a_here ? $unit_a : $unit_b}]]
+    }
+    row_begin p [expr {$input_top + $gap}] {tail nfoldp nfoldn} {xp xn} tail
+    segment input [centred input [list $island]] [list $island]
+    lassign [row_end] - - x1 input_top
+    set input_x1 [expr {max($input_x1, $x1)}]
+}
+
+# PMOS cascodes
+set pcas_islands [cascode_islands pfoldp pgatep outp pfoldn pgaten outn [lindex [dict get $sizes pcas] 3]]
+row_begin p [expr {$input_top + $gap}] {pfoldp pfoldn outp outn} {pgatep pgaten} vdd
+segment pcas [centred pcas $pcas_islands] $pcas_islands
+lassign [row_end] pcas_x0 - pcas_x1 pcas_top
+
+# boosters beside the cascodes, mirrored
+set centre_half [expr {max($ncas_x1, $input_x1, $pcas_x1)}]
+set booster_x [expr {$centre_half + 1.5 + 3.0}]
+set strap_x [expr {$centre_half + 1.5}]
+foreach {side sign} {p -1 n 1} {
+    lassign [booster_n bn$side [expr {$sign * $booster_x}] $sign [expr {$sink_top + $gap}] \
+        [list fold nfold$side gate ngate${side}_boost vdd vdd vss vss boost_en boost_en vbn vbn vcgn vcgn vmcn vmcn]] \
+        bn_ntop bn_top bn_right
+    lassign [booster_p bp$side [expr {$sign * $booster_x}] $sign [expr {$bn_top + $gap}] \
+        [list fold pfold$side gate pgate${side}_boost vdd vdd vss vss boost_en boost_en vbp vbp vcgp vcgp vmcp vmcp]] \
+        bp_ntop bp_top bp_right
+}
+
+# PMOS sources, the two sides interleaved, and the tail source
+main_frame
+set nf_src [lindex [dict get $sizes src] 3]
+set src_island [expr {$nf_src % 2 ? {pfoldp vbp vdd} : {vdd}}]
+for {set i 0} {$i < $nf_src / 2} {incr i} {
+    set src_island [concat $src_island {vbp pfoldp vbp vdd vbp pfoldn vbp vdd}]
+}
+if {$nf_src % 2} { lappend src_island vbp pfoldn }
+set outer [expr {$booster_x + $channel_w}]
+row_begin p [expr {max($pcas_top, $bp_top) + $gap}] {vdd pfoldp pfoldn} {vbp} vdd
+segment src [centred src [list $src_island]] [list $src_island]
+reach [expr {-$outer}] $outer
+lassign [row_end] src_x0 - src_x1 src_top
+
+set tail_island [common_source vdd vbp tail [lindex [dict get $sizes tail] 3]]
+row_begin p [expr {$src_top + $gap}] {vdd tail} {vbp} vdd
+segment tail [centred tail [list $tail_island]] [list $tail_island]
+reach [expr {-$outer}] $outer
+lassign [row_end] tail_x0 - tail_x1 tail_top
+
+# Wiring between rows
+
+main_frame
+foreach {x p n} {1 nfold nfold 2 out out 1 pfold pfold 4 x x} {
+    tie ${p}p [expr {-$x}]
+    tie ${n}n $x
+}
+foreach x {-3 3} { tie tail $x }
+foreach x {-5 5} { tie vbp $x }
+foreach x {-6 6} {
+    tie vdd $x
+    tie vss $x
+}
+
+proc booster_frame {sign} {
+    set ::origin_x [expr {$sign * $::booster_x}]
+    set ::mirror $sign
+}
+
+set bn_base [expr {$sink_top + $gap}]
+set bp_base [expr {$bn_top + $gap}]
+lassign [dict get $finger_info $cap] cap_x0 cap_y0 cap_x1 cap_y1 plate_x0 plate_y0 plate_x1 plate_y1
+
+foreach {side sign} {p -1 n 1} {
+    foreach {kind base plate_net} [list n $bn_base vss p $bp_base vdd] {
+        set gate_net ${kind}gate${side}_boost
+        set cascode_net ${kind}gate$side
+
+        # strap in the gap between the core and the booster
+        main_frame
+        lassign [strap_at [expr {$sign * $strap_x}] [expr {$base + 1.0}]] strap_low strap_high
+        vert $cascode_net [expr {$sign * $strap_x}] [expr {$strap_low - 0.5}] [expr {$strap_low + 0.5}]
+        vert $gate_net [expr {$sign * $strap_x}] [expr {$strap_high - 0.5}] [expr {$strap_high + 0.5}]
+        tie $cascode_net [expr {$sign * 7}] [list $strap_low]
+        horz $cascode_net $strap_low [expr {$sign * 7}] [expr {$sign * $strap_x}]
+
+        # band-limiting capacitor over the booster, bottom plate on the booster's own rail
+        booster_frame $sign
+        set rail {}
+        foreach b [dict get $buses $plate_net] {
+            lassign $b y a e
+            if {$y > $base && ($rail eq "" || $y < [lindex $rail 0]) && [X [expr {$channel_w + 20}]] > $a && [X [expr {$channel_w + 20}]] < $e} {
+                set rail $b
+            }
+        }
+        set rail_y [lindex $rail 0]
+        set cap_x [expr {$channel_w + 1.5 - $plate_x0}]
+        set cap_y [expr {$rail_y - 0.6 - $plate_y0}]
+        place_cell $cap $cap_x $cap_y
+        set contact_x [expr {$cap_x + ($cap_x1 + $plate_x1) / 2.0}]
+        via2 $contact_x $rail_y
+        set mim_y [expr {$cap_y + ($cap_y0 + $cap_y1) / 2.0}]
+        lappend verticals [list $plate_net [X [expr {$cap_x + $plate_x0}]] [X [expr {$cap_x + $plate_x1}]] \
+            [expr {$cap_y + $plate_y0}] [expr {$cap_y + $plate_y1}]]
+
+        tie $gate_net [slot 5] [list $strap_high $mim_y]
+        horz $gate_net $strap_high [slot 5] [expr {$strap_x - $booster_x}]
+        rect m4 [expr {[slot 5] - 0.25}] [expr {$mim_y - 0.25}] [expr {$cap_x + $cap_x0 + 1.0}] [expr {$mim_y + 0.25}]
+        via3 [slot 5] $mim_y
+    }
+
+    booster_frame $sign
+    tie nfold$side [slot 0]
+    tie pfold$side [slot 0]
+    tie vss [slot 1]
+    tie vbn [slot 2]
+    tie vbp [slot 2]
+    tie vdd [slot 9]
+    foreach {net k dy} [list vcgn 6 2 vmcn 7 3 boost_en 8 4 vcgp 6 2 vmcp 7 3] {
+        set base [expr {[string index $net end] eq "n" || $net eq "boost_en" ? $bn_base : $bp_base}]
+        tie $net [slot $k] [list [expr {$base + $dy}]]
+    }
+}
+main_frame
+foreach {net k dy} [list vcgn 6 2 vmcn 7 3 boost_en 8 4 vcgp 6 2 vmcp 7 3] {
+    set base [expr {[string index $net end] eq "n" || $net eq "boost_en" ? $bn_base : $bp_base}]
+    set reach_x [expr {$booster_x + [slot $k]}]
+    horz $net [expr {$base + $dy}] [expr {-$reach_x}] $reach_x
+}
+
+# Flat cell with its labels
+flatten ota_core
+load ota_core
+set labelled {vdd vss xp xn outp outn cmc boost_en vbp vbn vcgn vcgp vmcn vmcp
+    nfoldp nfoldn pfoldp pfoldn ngatep ngaten pgatep pgaten
+    ngatep_boost ngaten_boost pgatep_boost pgaten_boost}
+foreach net $labelled {
+    lassign [lindex [dict get $buses $net] 0] y a e
+    set x [snap5 [expr {$a + 0.3}]]
+    box values ${x}um [snap5 $y]um ${x}um [snap5 $y]um
+    label $net c m2
+}
+select top cell
+puts "ota_core: [lindex [box size] 0] x [lindex [box size] 1]"
+gds write $out_dir/ota_core.gds
+quit -noprompt
