@@ -31,43 +31,43 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=vdd}
 T {header} 1360 -70 0 0 0.25 0.25 {layer=4}
 T {standard threshold, off in power-down} 1490 -10 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MCG L=0.5 W=18 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MCG L=0.7 W=32 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l13 lab=sense}
 C {lab_pin.sym} 2080 0 0 1 {name=l14 lab=vcgn}
 C {lab_pin.sym} 2120 30 0 0 {name=l15 lab=fold}
 C {lab_pin.sym} 2120 0 0 0 {name=l16 lab=vss}
 T {common-gate input} 2060 -70 0 0 0.25 0.25 {layer=4}
 T {quarter of the cascode} 2190 -10 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MMIN L=0.5 W=60 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MMIN L=0.5 W=40 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l17 lab=mirin}
 C {lab_pin.sym} -20 160 0 1 {name=l18 lab=sense}
 C {lab_pin.sym} 20 130 0 0 {name=l19 lab=top}
 C {lab_pin.sym} 20 160 0 0 {name=l20 lab=vdd}
 T {low-voltage cascode mirror} -40 90 0 0 0.25 0.25 {layer=4}
-T {lvt: |Vgs| plus one Vdsat fits 1.62 V} 90 150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 160 0 0 {name=MKIN L=0.5 W=60 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt: |Vgs| plus one Vdsat fits 1.62 V, narrow for loop phase} 90 150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 160 0 0 {name=MKIN L=0.5 W=40 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 190 0 0 {name=l21 lab=sense}
 C {lab_pin.sym} 680 160 0 1 {name=l22 lab=vmcn}
 C {lab_pin.sym} 720 130 0 0 {name=l23 lab=mirin}
 C {lab_pin.sym} 720 160 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 160 0 0 {name=MMOUT L=0.5 W=60 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 160 0 0 {name=MMOUT L=0.5 W=40 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 190 0 0 {name=l25 lab=mirout}
 C {lab_pin.sym} 1380 160 0 1 {name=l26 lab=sense}
 C {lab_pin.sym} 1420 130 0 0 {name=l27 lab=top}
 C {lab_pin.sym} 1420 160 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 160 0 0 {name=MKOUT L=0.5 W=60 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 160 0 0 {name=MKOUT L=0.5 W=40 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 190 0 0 {name=l29 lab=gate}
 C {lab_pin.sym} 2080 160 0 1 {name=l30 lab=vmcn}
 C {lab_pin.sym} 2120 130 0 0 {name=l31 lab=mirout}
 C {lab_pin.sym} 2120 160 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MLK L=0.5 W=18 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MLK L=0.7 W=32 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l33 lab=gate}
 C {lab_pin.sym} -20 320 0 1 {name=l34 lab=vcgn}
 C {lab_pin.sym} 20 350 0 0 {name=l35 lab=load}
 C {lab_pin.sym} 20 320 0 0 {name=l36 lab=vss}
 T {cascoded load} -40 250 0 0 0.25 0.25 {layer=4}
 T {shares the common-gate bias} 90 310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MLS L=1 W=15 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MLS L=0.8 W=38.4 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 290 0 0 {name=l37 lab=load}
 C {lab_pin.sym} 680 320 0 1 {name=l38 lab=vbn}
 C {lab_pin.sym} 720 350 0 0 {name=l39 lab=vss}
@@ -89,23 +89,23 @@ T { Node voltages (V) from the OTA operating point, outputs at vcm
  node      ss_cold  ff_hot
  vdd         1.620   1.980
  top         1.606   1.970
- fold        0.222   0.297
- gate        1.035   1.034
- sense       0.853   1.620
- mirin       1.363   1.702
- mirout      1.370   1.627
- load        0.223   0.290
- vcgn        1.050   1.033
- vmcn        0.575   1.221
- vbn         0.809   0.733
+ fold        0.154   0.174
+ gate        0.927   0.858
+ sense       0.821   1.572
+ mirin       1.387   1.710
+ mirout      1.390   1.655
+ load        0.155   0.167
+ vcgn        0.929   0.848
+ vmcn        0.577   1.221
+ vbn         0.732   0.639
 
  |Vds| and Vdsat (V)  ss_cold      ff_hot
- MCG                0.630 0.091  1.322 0.127
- MMIN               0.242 0.110  0.267 0.174
- MKIN               0.509 0.098  0.082 0.228
- MMOUT              0.235 0.110  0.342 0.174
- MKOUT              0.335 0.103  0.592 0.159
- MLK                0.811 0.091  0.744 0.132
- MLS                0.222 0.137  0.289 0.193
+ MCG                0.666 0.082  1.398 0.115
+ MMIN               0.218 0.132  0.259 0.209
+ MKIN               0.565 0.115  0.136 0.234
+ MMOUT              0.215 0.132  0.314 0.209
+ MKOUT              0.462 0.118  0.796 0.183
+ MLK                0.771 0.081  0.690 0.120
+ MLS                0.155 0.083  0.167 0.121
  At ff_hot the lvt threshold is too low for the input-side cascode MKIN,
  which then works as a resistor. Only the mirror ratio moves, by a few percent.} -300 560 0 0 0.2 0.2 {font=monospace}

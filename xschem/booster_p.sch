@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {footer} -40 -70 0 0 0.25 0.25 {layer=4}
 T {standard threshold, off in power-down} 90 -10 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MCG L=0.6 W=78 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MCG L=0.8 W=144 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l5 lab=sense}
 C {lab_pin.sym} 680 0 0 1 {name=l6 lab=vcgp}
 C {lab_pin.sym} 720 -30 0 0 {name=l7 lab=fold}
@@ -48,20 +48,20 @@ C {lab_pin.sym} 720 130 0 0 {name=l21 lab=gate}
 C {lab_pin.sym} 680 160 0 1 {name=l22 lab=vmcp}
 C {lab_pin.sym} 720 190 0 0 {name=l23 lab=mirout}
 C {lab_pin.sym} 720 160 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 160 0 0 {name=MLK L=0.6 W=78 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 160 0 0 {name=MLK L=0.8 W=144 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 190 0 0 {name=l25 lab=gate}
 C {lab_pin.sym} 1380 160 0 1 {name=l26 lab=vcgp}
 C {lab_pin.sym} 1420 130 0 0 {name=l27 lab=load}
 C {lab_pin.sym} 1420 160 0 0 {name=l28 lab=vdd}
 T {cascoded load} 1360 90 0 0 0.25 0.25 {layer=4}
 T {shares the common-gate bias} 1490 150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 160 0 0 {name=MLS L=0.8 W=50.4 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 160 0 0 {name=MLS L=0.8 W=93.6 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 190 0 0 {name=l29 lab=load}
 C {lab_pin.sym} 2080 160 0 1 {name=l30 lab=vbp}
 C {lab_pin.sym} 2120 130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 2120 160 0 0 {name=l32 lab=vdd}
 T {top-source density, 60 uA} 2190 150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CBAND W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CBAND W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 290 0 1 {name=l33 lab=gate}
 C {lab_pin.sym} 0 350 0 0 {name=l34 lab=vdd}
 T {band limit} -40 250 0 0 0.25 0.25 {layer=4}
@@ -76,22 +76,22 @@ T {cascode off while boost_en is low} 790 310 0 0 0.18 0.18 {}
 T { Node voltages (V) from the OTA operating point, outputs at vcm
  node      ss_cold  ff_hot
  vdd         1.620   1.980
- bottom      0.011   0.013
- fold        1.391   1.658
- gate        0.595   1.231
- sense       0.857   0.776
- mirin       0.197   0.255
- mirout      0.194   0.259
- load        1.384   1.672
- vcgp        0.596   1.243
- vmcp        1.072   1.060
- vbp         0.354   0.919
+ bottom      0.010   0.013
+ fold        1.445   1.778
+ gate        0.660   1.371
+ sense       0.856   0.775
+ mirin       0.196   0.256
+ mirout      0.195   0.261
+ load        1.441   1.789
+ vcgp        0.665   1.385
+ vmcp        1.071   1.060
+ vbp         0.396   0.973
 
  |Vds| and Vdsat (V)  ss_cold      ff_hot
- MCG                0.534 0.095  0.882 0.147
- MMIN               0.184 0.124  0.240 0.176
- MKIN               0.658 0.120  0.518 0.174
- MMOUT              0.182 0.124  0.245 0.176
- MKOUT              0.400 0.122  0.970 0.172
- MLK                0.788 0.090  0.440 0.158
- MLS                0.235 0.140  0.307 0.178} -300 560 0 0 0.2 0.2 {font=monospace}
+ MCG                0.589 0.086  1.002 0.130
+ MMIN               0.184 0.123  0.241 0.176
+ MKIN               0.657 0.120  0.517 0.174
+ MMOUT              0.182 0.123  0.246 0.176
+ MKOUT              0.463 0.121  1.108 0.171
+ MLK                0.781 0.083  0.418 0.139
+ MLS                0.178 0.108  0.190 0.140} -300 560 0 0 0.2 0.2 {font=monospace}
