@@ -1,42 +1,42 @@
 # ota_core layout: folded-cascode OTA with its four boosters, drawn from the kit's device generators
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_core.tcl
-# writes build/layout/ota_core.gds (OTA_LAYOUT_OUT overrides the folder)
+# writes build/layout/ota_core.gds
 
 # Device sizes: model, total W, L, fingers (W/nf is one finger)
 set sizes {
-    tail      {pfet_01v8      378    0.8  45}
+    tail      {pfet_01v8      705.6  0.8  48}
     input     {pfet_01v8_lvt  280    0.6  20}
-    sink      {nfet_01v8      67.5   1    27}
-    ctl       {nfet_01v8      67.5   1    27}
-    ncas      {nfet_01v8      72     0.5  8}
-    pcas      {pfet_01v8_lvt  312    0.6  24}
-    src       {pfet_01v8      260.4  0.8  31}
+    sink      {nfet_01v8      194.4  0.8  27}
+    ctl       {nfet_01v8      194.4  0.8  27}
+    ncas      {nfet_01v8      128    0.7  10}
+    pcas      {pfet_01v8_lvt  576    0.8  48}
+    src       {pfet_01v8      504    0.8  36}
 
     bn_invn   {nfet_01v8      0.5    0.15 1}
     bn_invp   {pfet_01v8      1      0.15 1}
     bn_head   {pfet_01v8      40     0.15 8}
-    bn_cg     {nfet_01v8      18     0.5  6}
-    bn_mir    {pfet_01v8_lvt  60     0.5  6}
-    bn_lk     {nfet_01v8      18     0.5  6}
-    bn_ls     {nfet_01v8      15     1    6}
+    bn_cg     {nfet_01v8      32     0.7  8}
+    bn_mir    {pfet_01v8_lvt  40     0.5  4}
+    bn_lk     {nfet_01v8      32     0.7  8}
+    bn_ls     {nfet_01v8      38.4   0.8  6}
     bn_clamp  {nfet_01v8      1      0.15 1}
 
     bp_foot   {nfet_01v8      10     0.15 2}
-    bp_cg     {pfet_01v8_lvt  78     0.6  6}
+    bp_cg     {pfet_01v8_lvt  144    0.8  8}
     bp_mir    {nfet_01v8      9      0.5  6}
-    bp_lk     {pfet_01v8_lvt  78     0.6  6}
-    bp_ls     {pfet_01v8      50.4   0.8  6}
+    bp_lk     {pfet_01v8_lvt  144    0.8  8}
+    bp_ls     {pfet_01v8      93.6   0.8  6}
     bp_clamp  {pfet_01v8      2      0.15 1}
 }
 
-# Band-limiting MIM capacitors (W, L) and cascode-gate straps (metal-1 W, L)
-set band_cap {24 24}
+# Band-limiting MIM capacitors of booster_n and booster_p (W, L), cascode-gate straps (metal-1 W, L)
+set band_cap {n {24 24} p {14 14}}
 set strap {0.5 4}
 
 drc off
 undo disable
-set out_dir [expr {[info exists env(OTA_LAYOUT_OUT)] ? $env(OTA_LAYOUT_OUT) : "build/layout"}]
+set out_dir build/layout
 file mkdir $out_dir
 
 # Drawing rules used by the wiring
@@ -96,12 +96,12 @@ proc finger_cell {model w l} {
     return $name
 }
 
-proc place_cell {name x y {flip 0}} {
-    set orient [expr {($flip != ($::mirror < 0)) ? "h" : "0"}]
+proc place_cell {name x y} {
+    set orient [expr {$::mirror < 0 ? "h" : "0"}]
     getcell $name child 0 0 parent [snap5 [X $x]]um [snap5 $y]um $orient
 }
 
-# Bus registry: net -> list of {layer y x0 x1}, verticals: list of {net x y0 y1}
+# Wiring registry: buses by net as {y x0 x1}, verticals and horizontals as {net x0 x1 y0 y1}
 
 set buses [dict create]
 set verticals {}
@@ -140,14 +140,10 @@ proc row_begin {kind base sd_nets gate_nets ring_net} {
 # islands: list of {c0 g1 c1 g2 c2 ...}; with dummies, a dummy finger closes each end of the segment
 proc with_dummies {islands} {
     set first [lindex $islands 0]
+    lset islands 0 [concat [list [lindex $first 0] DUMMY] $first]
     set last [lindex $islands end]
-    set first [concat [list [lindex $first 0] DUMMY] $first]
-    if {[llength $islands] == 1} {
-        set last $first
-    }
-    set last [concat $last [list DUMMY [lindex $last end]]]
-    if {[llength $islands] == 1} { return [list $last] }
-    return [concat [list $first] [lrange $islands 1 end-1] [list $last]]
+    lset islands end [concat $last [list DUMMY [lindex $last end]]]
+    return $islands
 }
 
 proc pitch_of {key} { return [expr {[lindex [dict get $::sizes $key] 2] + 0.29}] }
@@ -357,7 +353,7 @@ proc tie {net x {extra {}}} {
         lassign $b y a e
         if {$xg - 0.2 >= $a && $xg + 0.2 <= $e} { lappend ys $y }
     }
-    if {[llength $ys] < 2} { error "join $net at $x reaches [llength $ys] bus" }
+    if {[llength $ys] < 2} { error "tie $net at $x reaches [llength $ys] bus" }
     set ys [lsort -real $ys]
     set h [expr {$::bus_w / 2.0}]
     vert $net $x [expr {[lindex $ys 0] - $h}] [expr {[lindex $ys end] + $h}]
@@ -398,12 +394,6 @@ proc common_source {s g d nf} {
     return $seq
 }
 
-proc repeat {n body} {
-    set out {}
-    for {set i 0} {$i < $n} {incr i} { set out [concat $out $body] }
-    return $out
-}
-
 # boosters: ports map onto the core's nets, inner nets take the instance name as prefix
 proc N {name} {
     if {$name eq "DUMMY"} { return $name }
@@ -415,12 +405,6 @@ proc NL {list} { return [lmap item $list {N $item}] }
 # channel slots, metal-3 verticals on the inner side of each booster
 proc slot {k} { return [expr {0.8 + $k * 1.0}] }
 set channel_w 10.6
-
-proc mos_pair_units {a b n} {
-    set out {}
-    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$i % 2 ? $b : $a}] }
-    return $out
-}
 
 # mirror stack: top, input and output branches interleaved on one diffusion
 proc mirror_island {top in out nf} {
@@ -502,12 +486,12 @@ proc booster_p {name ox mir base port_map} {
     return [list $n_top $p_top [expr {max($n_right, $p_right)}]]
 }
 
-# MIM capacitor cell, top plate to the booster output through metal 4
-proc cap_cell {} {
-    set name band_cap
+# MIM capacitor cell; its capm and metal-3 boxes are kept for the placement
+proc cap_cell {kind} {
+    set name band_cap_$kind
     if {[dict exists $::finger_info $name]} { return $name }
     load $name
-    lassign $::band_cap w l
+    lassign [dict get $::band_cap $kind] w l
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
     box values -100um -100um 100um 100um
     select clear
@@ -544,7 +528,7 @@ dict for {key value} $sizes {
     lassign $value model total l nf
     finger_cell $model [snap5 [expr {double($total) / $nf}]] $l
 }
-set cap [cap_cell]
+foreach kind {n p} { cap_cell $kind }
 load ota_core_draw
 set ::prefix ""
 set ::ports {}
@@ -561,6 +545,7 @@ proc main_frame {} {
 # NMOS sinks and CMFB halves: one sink and one CMFB finger share each drain
 main_frame
 set nf_sink [lindex [dict get $sizes sink] 3]
+if {[dict get $sizes sink] ne [dict get $sizes ctl]} { error "sinks and CMFB halves share their diffusion and must be equal" }
 set sink_units {}
 for {set i 0} {$i < 2 * $nf_sink} {incr i} {
     if {$i % 2} { lappend sink_units {cmc nfoldn vbn vss} } else { lappend sink_units {vbn nfoldp cmc vss} }
@@ -570,14 +555,16 @@ row_begin n 0 {vss nfoldp nfoldn} {vbn cmc} vss
 segment sink [centred sink [list $sink_island]] [list $sink_island]
 lassign [row_end] sink_x0 - sink_x1 sink_top
 
-# cascode pairs: two-finger units around each drain, two units an island, the sides alternating
+# cascode pairs: two-finger units around each drain, up to two units an island, the sides
+# alternating; side b takes side a's island sizes in reverse, so the row mirrors onto itself
 proc cascode_islands {sa ga da sb gb db nf} {
     if {$nf % 2} { error "cascode finger count $nf is odd" }
     set units [expr {$nf / 2}]
+    set counts {}
+    for {set done 0} {$done < $units} {incr done 2} { lappend counts [expr {min(2, $units - $done)}] }
     set islands {}
-    for {set done 0} {$done < $units} {incr done 2} {
-        set count [expr {min(2, $units - $done)}]
-        foreach {s g d} [list $sa $ga $da $sb $gb $db] {
+    foreach count_a $counts count_b [lreverse $counts] {
+        foreach {s g d count} [list $sa $ga $da $count_a $sb $gb $db $count_b] {
             set island [list $s]
             for {set i 0} {$i < $count} {incr i} { lappend island $g $d $g $s }
             lappend islands $island
@@ -613,11 +600,18 @@ foreach first {b a} {
     set input_x1 [expr {max($input_x1, $x1)}]
 }
 
-# PMOS cascodes
-set pcas_islands [cascode_islands pfoldp pgatep outp pfoldn pgaten outn [lindex [dict get $sizes pcas] 3]]
-row_begin p [expr {$input_top + $gap}] {pfoldp pfoldn outp outn} {pgatep pgaten} vdd
-segment pcas [centred pcas $pcas_islands] $pcas_islands
-lassign [row_end] pcas_x0 - pcas_x1 pcas_top
+# PMOS cascodes, half of each device in each of two rows
+set nf_pcas [lindex [dict get $sizes pcas] 3]
+if {$nf_pcas % 4} { error "PMOS cascode finger count $nf_pcas does not fill two rows" }
+set islands [cascode_islands pfoldp pgatep outp pfoldn pgaten outn [expr {$nf_pcas / 2}]]
+set pcas_top $input_top
+set pcas_x1 0
+foreach row {1 2} {
+    row_begin p [expr {$pcas_top + $gap}] {pfoldp pfoldn outp outn} {pgatep pgaten} vdd
+    segment pcas [centred pcas $islands] $islands
+    lassign [row_end] - - x1 pcas_top
+    set pcas_x1 [expr {max($pcas_x1, $x1)}]
+}
 
 # boosters beside the cascodes, mirrored
 set centre_half [expr {max($ncas_x1, $input_x1, $pcas_x1)}]
@@ -673,8 +667,8 @@ proc booster_frame {sign} {
 
 set bn_base [expr {$sink_top + $gap}]
 set bp_base [expr {$bn_top + $gap}]
-lassign [dict get $finger_info $cap] cap_x0 cap_y0 cap_x1 cap_y1 plate_x0 plate_y0 plate_x1 plate_y1
-
+set bias_links [list vcgn 6 [expr {$bn_base + 2}] vmcn 7 [expr {$bn_base + 3}] boost_en 8 [expr {$bn_base + 4}] \
+    vcgp 6 [expr {$bp_base + 2}] vmcp 7 [expr {$bp_base + 3}]]
 foreach {side sign} {p -1 n 1} {
     foreach {kind base plate_net} [list n $bn_base vss p $bp_base vdd] {
         set gate_net ${kind}gate${side}_boost
@@ -689,15 +683,15 @@ foreach {side sign} {p -1 n 1} {
         horz $cascode_net $strap_low [expr {$sign * 7}] [expr {$sign * $strap_x}]
 
         # band-limiting capacitor over the booster, bottom plate on the booster's own rail
+        set cap band_cap_$kind
+        lassign [dict get $finger_info $cap] cap_x0 cap_y0 cap_x1 cap_y1 plate_x0 plate_y0 plate_x1 plate_y1
         booster_frame $sign
-        set rail {}
+        set probe [X [expr {$channel_w + 10}]]
+        set rail_y {}
         foreach b [dict get $buses $plate_net] {
             lassign $b y a e
-            if {$y > $base && ($rail eq "" || $y < [lindex $rail 0]) && [X [expr {$channel_w + 20}]] > $a && [X [expr {$channel_w + 20}]] < $e} {
-                set rail $b
-            }
+            if {$y > $base && $probe > $a && $probe < $e && ($rail_y eq "" || $y < $rail_y)} { set rail_y $y }
         }
-        set rail_y [lindex $rail 0]
         set cap_x [expr {$channel_w + 1.5 - $plate_x0}]
         set cap_y [expr {$rail_y - 0.6 - $plate_y0}]
         place_cell $cap $cap_x $cap_y
@@ -720,16 +714,16 @@ foreach {side sign} {p -1 n 1} {
     tie vbn [slot 2]
     tie vbp [slot 2]
     tie vdd [slot 9]
-    foreach {net k dy} [list vcgn 6 2 vmcn 7 3 boost_en 8 4 vcgp 6 2 vmcp 7 3] {
-        set base [expr {[string index $net end] eq "n" || $net eq "boost_en" ? $bn_base : $bp_base}]
-        tie $net [slot $k] [list [expr {$base + $dy}]]
+    foreach {net k y} $bias_links {
+        tie $net [slot $k] [list $y]
     }
 }
+
+# bias and enable nets of the two sides joined across the core on metal 4
 main_frame
-foreach {net k dy} [list vcgn 6 2 vmcn 7 3 boost_en 8 4 vcgp 6 2 vmcp 7 3] {
-    set base [expr {[string index $net end] eq "n" || $net eq "boost_en" ? $bn_base : $bp_base}]
+foreach {net k y} $bias_links {
     set reach_x [expr {$booster_x + [slot $k]}]
-    horz $net [expr {$base + $dy}] [expr {-$reach_x}] $reach_x
+    horz $net $y [expr {-$reach_x}] $reach_x
 }
 
 # Flat cell with its labels
@@ -745,6 +739,7 @@ foreach net $labelled {
     label $net c m2
 }
 select top cell
-puts "ota_core: [lindex [box size] 0] x [lindex [box size] 1]"
+lassign [box size] width height
+puts [format "ota_core: %.2f x %.2f um" [expr {$width / 200.0}] [expr {$height / 200.0}]]
 gds write $out_dir/ota_core.gds
 quit -noprompt
