@@ -34,6 +34,7 @@ set sizes {
 set band_cap {n {24 24} p {14 14}}
 set strap {0.5 4}
 
+# Magic's background DRC re-checks every painted area and made the build take minutes, so it is off.
 drc off
 undo disable
 set out_dir build/layout
@@ -71,6 +72,9 @@ proc square {layer x y side} {
 }
 
 # Finger cells
+#
+# The kit's procs draw at the cell origin wherever the box is, so each finger size is drawn once
+# into its own cell, placed as instances, and the core is flattened before it is written.
 
 set finger_info [dict create]
 
@@ -137,7 +141,9 @@ proc row_begin {kind base sd_nets gate_nets ring_net} {
     return [dict get $::row ydiff]
 }
 
-# islands: list of {c0 g1 c1 g2 c2 ...}; with dummies, a dummy finger closes each end of the segment
+# islands: list of {c0 g1 c1 g2 c2 ...}; with dummies, a dummy finger closes each end of the segment.
+# A dummy's gate and outer contact take the net of the contact it closes, which may be a drain
+# where the finger count is odd, so it is shorted and LVS drops it.
 proc with_dummies {islands} {
     set first [lindex $islands 0]
     lset islands 0 [concat [list [lindex $first 0] DUMMY] $first]
@@ -439,6 +445,7 @@ proc booster_n {name ox mir base port_map} {
     set out [NL {sense mirout vmcn gate vmcn mirout sense top}]
     row_begin p [expr {$n_top + 1.6}] [NL {top mirin sense mirout gate vdd enb}] [NL {sense vmcn boost_en enb}] [N vdd]
     set x [segment bn_mir $x0 [list [mirror_island [N top] $in $out $nf]]]
+    # 0.15 um fingers stand apart: at the shared-contact pitch their poly contacts would be closer than 0.21 um
     set head {}
     for {set i 0} {$i < [lindex [dict get $::sizes bn_head] 3]} {incr i} { lappend head [NL {vdd enb top}] }
     set x [segment bn_head $x $head 0]
