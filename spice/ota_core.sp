@@ -20,15 +20,4 @@ rstrapnn ngaten_boost ngaten sky130_fd_pr__res_generic_m1 w=0.5 l=4
 rstrappp pgatep_boost pgatep sky130_fd_pr__res_generic_m1 w=0.5 l=4
 rstrappn pgaten_boost pgaten sky130_fd_pr__res_generic_m1 w=0.5 l=4
 
-* wire loads
-* About 60 um of minimum-width metal between the core and each booster, 5 fF a net.
-Cwnfoldp nfoldp vss 5f
-Cwnfoldn nfoldn vss 5f
-Cwngatep ngatep vss 5f
-Cwngaten ngaten vss 5f
-Cwpfoldp pfoldp vss 5f
-Cwpfoldn pfoldn vss 5f
-Cwpgatep pgatep vss 5f
-Cwpgaten pgaten vss 5f
-
 .ends ota_core

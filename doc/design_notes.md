@@ -1,8 +1,8 @@
 # Design notes
 
-Each entry is a design failure met while building the stage, with its cause and the fix. Every figure
-comes from the schematic netlists, because no layout is drawn yet, at tt unless an entry names another
-corner. Figures in the block entries (OTA and boosters, bias chain, switches and clocks, common-mode
+Each entry is a design failure met while building the stage, with its cause and the fix. Figures come
+from the schematic netlists at tt unless an entry names another corner or the extracted layout of
+ota_core. Figures in the block entries (OTA and boosters, bias chain, switches and clocks, common-mode
 feedback) were taken during block design from one-corner ngspice runs of scratch decks that are not
 kept, so they are a record and not a check. Figures from a bench or from the sign-off name that run.
 
@@ -161,6 +161,74 @@ bench now drives 1 mA DC across each strap after the AC runs and divides the vol
 current. The gate side has no other DC path, so all of it flows in the strap. At ss_hot the NMOS loop
 then shows 66.7 deg at 55.8 MHz and the PMOS loop 84.7 deg at 41.2 MHz (one-corner run of
 booster_loop), both below the 60 MHz that the booster budget aims at.
+
+**Output common mode still moving at 4 us.** After the resize the clocked DC point of the OTA benches
+left the output common mode 6 to 8 mV off its final value at 4 us at ss_cold and ss_hot, which moved
+the gain at the swing edges by 1.5 dB at ss_hot. The clocked run now lasts 10 us, where it is within
+0.1 mV, with a 4 ns print step that lets the steps grow between clock edges.
+
+**gain_swing too slow for mismatch rows.** ngspice in HSPICE mode solves every point of a DC sweep
+from scratch, about a second a point, so the 181-point sweep took most of the 160 s of a run. The sweep
+is now coarse (100 mV) in the middle, where the gain is flat, and fine (10 mV) from 0.71 to 0.82 V on
+either side, where the lowest gain sits. A run at tt on the schematic takes about 60 s with the 10 us
+DC point.
+
+**Saturation voltages on the extracted core.** The extracted netlist renumbers its devices, so a deck
+cannot name them. gain_swing reads the headroom terms (Vds minus Vdsat) from a replica of the
+schematic's ota_main in the bench, driven by voltage-controlled sources from the core's ports and
+labelled nets, which never loads the core. In a mismatch sample the replica draws its own mismatch,
+so its terms are off by that draw.
+
+**DC sweeps in HSPICE mode.** With ngbehavior=hsa, which the sign-off sets, ngspice runs a cold
+operating point with gmin stepping at every sweep point, about 0.9 s a point. Sweeps are kept short
+and dense only where the figure is read.
+
+**A replica driven by B sources stalled the sweep.** The first headroom replica took its port voltages
+from behavioural sources, and the first sweep segment took 57 s. Linear E sources bring it to 10 s.
+
+**Two-port output resistance under mismatch.** Deriving each side's output resistance from the
+two-port matrix gave negative values once the sides were unequal. The common-mode input is now held
+at AC ground by a capacitor that is raised to 1 F only for the AC analyses.
+
+**Imbalance source past the rail.** A fixed 2.63 uA source drove the floating outputs about 0.45 V past
+the rails in power-down. The imbalance sources of wakeup_imbalance now scale with bias_en. Between
+bias_en and cmfb_en they still push the outputs about 0.14 V past the rail at ss_cold, so the case is
+pessimistic.
+
+## Layout of ota_core
+
+**Magic build took minutes.** Magic's background DRC re-checks every painted area, even with -dnull,
+and held the build at full CPU for several minutes. The script turns it off (`drc off`), and the
+build takes under a second. DRC is judged by the sign-off's own runs of Magic and KLayout.
+
+**Device procs ignore the box.** The kit's Magic device procs draw at the cell origin wherever the box
+is. Each finger size and each MIM is therefore drawn once into its own cell and placed as instances,
+and the core is flattened before the GDS is written. Making a device cell in the middle of the core
+left Magic in the wrong edit cell (circular-instance errors), so every device cell is made first.
+
+**MIM link short of its via3 enclosure.** The metal-4 link to each MIM top plate started at the via3
+centre, which broke the metal-4 enclosure rule (12 errors in KLayout's m4.3, 20 in Magic). The link
+now starts 0.25 um before the via.
+
+**Dummies on odd finger counts.** LVS drops a dummy only when its drain, gate and source share one
+net. With an odd finger count a drain lands at the row end, so each end dummy takes the net of the
+contact it closes.
+
+**0.15 um fingers.** At the shared-contact pitch their poly contacts would sit closer than 0.21 um, so
+each such finger is drawn as its own diffusion island.
+
+**A script error passed as a build.** A Tcl error leaves Magic at its prompt with exit status 0. The
+make target deletes the GDS first and fails when none is written.
+
+**Gain lost on the layout branch.** The first draw on the resized OTA gave 14.96 to 67.60 dB on the
+extracted core, and the schematic gave the same with that branch's bias chain. The new OTA sizes only
+work with the folding-node replicas of the resized bias_hs. With both, the extracted core gives 87.09
+to 94.64 dB (signoff run of the analog configuration, all four corners).
+
+**Slow transients on the extracted core.** Magic extracts one device per finger, and the clocked DC
+point of the OTA benches (10 us) runs several times slower on the extracted core than on the
+schematic, with step-size collapse at clock edges at ss_cold and ff_hot. A whole sign-off run
+takes correspondingly longer. It is not fixed yet.
 
 ## Sequencer co-simulation
 
