@@ -230,6 +230,28 @@ point of the OTA benches (10 us) runs several times slower on the extracted core
 schematic, with step-size collapse at clock edges at ss_cold and ff_hot. A whole sign-off run
 takes correspondingly longer. It is not fixed yet.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and
+passive ranges that no corner covers (ota_core: open_loop, booster_loop and gain_swing; bias_hs:
+startup; cmfb_sc: cm_loop; tgate, clock_driver and the stage: settling). Its last run was on the
+schematic of the resized OTA and bias chain, before ota_core was judged from its layout, so it reflects
+the circuits and not the extracted wiring. Every figure is held to the specification's limit.
+
+| case | UGF (MHz) | PM (deg) | NMOS booster PM (deg) | PMOS booster PM (deg) | dc_gain (dB) | CM loop PM (deg) | settling (ns) | startup (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ff devices at 1.62 V and 85 C | 116.4 | 65.84 | 65.8 | 81.61 | 86.38 | 68.27 | 95.65 | 346.4 |
+| ss devices at 1.98 V and -40 C | 160.1 | 70.7 | 71.28 | 81.56 | 98.32 | 69.58 | 75.7 | 329.7 |
+| ss devices at 1.62 V and 85 C, resistors and capacitors low | 122.1 | 66.48 | 67.17 | 81.05 | 87.25 | 65.43 | 91.53 | **556.2** (missed) |
+| ff devices at 1.98 V and 85 C, resistors and capacitors high | 115.6 | 69.33 | 68.07 | 82.2 | 95.67 | 71.2 | 103.3 | 346.7 |
+| sf devices at 1.62 V and 85 C | 120.1 | 69.39 | 69.07 | 81.24 | 87.89 | 68.03 | 95.27 | 337.6 |
+| fs devices at 1.62 V and 85 C | 111.8 | 66.97 | 64.48 | 81.88 | 84.37 | 66.7 | 106.1 | **543.8** (missed) |
+
+ff devices at 1.62 V and 85 C is kept as the row dc_gain_ff_low_supply of the project's configuration,
+since signoff can hold a corner at another supply. The two startup misses need process and passive
+corners that the locked configuration lacks, so they stand on the pending list with their figures. The
+same run also read 90.2 dB at tt on 1.62 V, which no corner covers.
+
 ## Sequencer co-simulation
 
 **Model path in sim_args.** ngspice 45 expands environment variables in .include paths only, and it
