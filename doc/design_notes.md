@@ -249,8 +249,7 @@ the circuits and not the extracted wiring. Every figure is held to the specifica
 
 ff devices at 1.62 V and 85 C is kept as the row dc_gain_ff_low_supply of the project's configuration,
 since signoff can hold a corner at another supply. The two startup misses need process and passive
-corners that the locked configuration lacks, so they stand on the pending list with their figures. The
-same run also read 90.2 dB at tt on 1.62 V, which no corner covers.
+corners that the locked configuration lacks, so they stand on the pending list with their figures.
 
 ## Sequencer co-simulation
 
