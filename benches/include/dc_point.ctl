@@ -5,7 +5,12 @@ set num_threads=1
 * The output common mode is still 6 to 8 mV off its final value at 4 us at ss_cold and ss_hot, which
 * moves the gain at the swing edges by 1.5 dB at ss_hot. At 10 us it is within 0.1 mV. The 4 ns
 * print step lets the steps grow between clock edges and moves the end state by under 0.01 mV.
+* KLU for the transient only. On the extracted core Sparse 1.3 collapses its steps at clock edges at
+* ss_cold and ff_hot (20 minutes and more for one run), while KLU takes about a minute. Sparse is set
+* back for the analyses after it, because KLU breaks .noise.
+option klu
 tran 4n 10u
+option sparse
 let last = length(time) - 1
 let cm_tran = (v(outp)[last] + v(outn)[last]) / 2
 let hold_tran = cm_tran - v(cmc)[last]
