@@ -66,14 +66,21 @@ The tests, which build everything from source, run the measurement code's tests 
 
     make check
 
-`.ci/run` installs what the build needs and calls `make check`. A whole sign-off run takes 4 to 7
-minutes on 8 cores. While designing, one bench at one corner is run with
-`signoff sim signoff/ikagain.toml BENCH --corner CORNER`.
+`.ci/run` installs what the build needs and calls `make check`. The build draws ota_core with Magic
+into build/layout (`make layout`), and `make layout_png` redraws doc/ota_core_layout.png from it.
+While designing, one bench at one corner is run with
+`signoff sim signoff/ikagain.toml BENCH --corner CORNER`, and `signoff extract signoff/ota_core.toml
+ota_core` checks the layout against the schematic in seconds.
+
+Two longer sweeps are kept out of CI, and their last results are recorded in doc/design_notes.md:
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and
+passive ranges that no corner covers, and `make switch_ron` sweeps every switch's on-resistance at
+ss_cold.
 
 ## Tools
 
-The project needs ngspice, xschem, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends
+The project needs ngspice, xschem, Icarus Verilog, Magic, KLayout, Python 3 with numpy and pytest,
+the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends
 with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands on signoff/pending.
 
@@ -89,4 +96,5 @@ stands on signoff/pending.
 | ikagain | measurement code for settling, staircase and gain against swing |
 | tests | tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | sign-off configuration, the copy of the specification's limits, and the pending list |
-| doc | design review table and design notes |
+| doc | design review table, design notes and the layout plot of ota_core |
+| tools | netlist, co-simulation, crossings and layout-plot scripts |
