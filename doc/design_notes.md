@@ -225,10 +225,13 @@ extracted core, and the schematic gave the same with that branch's bias chain. T
 work with the folding-node replicas of the resized bias_hs. With both, the extracted core gives 87.09
 to 94.64 dB (signoff run of the analog configuration, all four corners).
 
-**Slow transients on the extracted core.** Magic extracts one device per finger, and the clocked DC
-point of the OTA benches (10 us) runs several times slower on the extracted core than on the
-schematic, with step-size collapse at clock edges at ss_cold and ff_hot. A whole sign-off run
-takes correspondingly longer. It is not fixed yet.
+**Slow transients on the extracted core.** Magic extracts one device per finger, and with Sparse 1.3
+the clocked DC point of the OTA benches (10 us) collapsed its steps at clock edges on the extracted
+core at ss_cold and ff_hot. open_loop, noise, booster_loop and cm_loop took 20 minutes and more a run
+there, against about a minute at tt, and a whole sign-off run passed an hour. The DC-point transient
+now runs on KLU, and Sparse is set back for the analyses after it, because KLU breaks .noise. A run of
+open_loop at ss_cold on the extracted core then took 69 s, and open_loop and noise at tt gave the same
+figures to the last digit as with Sparse.
 
 ## Crossings
 
