@@ -58,7 +58,9 @@ simulations. No requirement of the specification was eased.
      - From bias_en to cmfb_en the sense capacitors are held between vcm
        and vref off the outputs, with the control node at vref. Cr is at
        least Cc/2.
-     - wakeup at every corner from a power-down state reached by a transient
+     - wakeup at every corner from a power-down state reached by a transient,
+       and wakeup_imbalance at ss_cold and ff_hot with 1% of the output
+       branch current (2.63 uA) pushing both outputs toward their rail
    * - R6
      - high
      - A current-mode booster does not add its gain in dB to the core. Each
@@ -66,7 +68,9 @@ simulations. No requirement of the specification was eased.
        about 69 dB.
      - Budget each side as 4 r12 A_fbk, about 7 Mohm at the swing edges.
      - booster_loop prints A_fbk, gain_swing prints each side's output
-       resistance, dc_gain at every corner
+       resistance and the headroom of the squeezed devices at +-0.8 V,
+       dc_gain at every corner on the extracted core and dc_gain_mismatch
+       (10 samples at ss_hot)
    * - R7
      - high
      - If the macro opens iref in power-down while the bench still drives
