@@ -24,33 +24,41 @@ one-stage swing at 1.62 V. A SystemVerilog sequencer brings the stage out of pow
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ikagain.toml` on the schematic netlists, with
-estimated wire loads and MIM bottom-plate capacitance, at the typical corner (tt, 1.8 V, 27 C). No
-layout is drawn yet, so no figure comes from an extracted layout. The limits are those of the
-specification. The last column gives the worst of the four corners (tt, ss_cold, ss_hot, ff_hot)
-where a row is judged at more than one.
+Every figure below comes from the last whole `signoff run signoff/ikagain.toml`, in a clean clone
+as CI runs it. ota_core is simulated from its extracted layout (Magic, capacitance only), and the
+other blocks from their schematic netlists with estimated wire loads and MIM bottom-plate
+capacitance. The limits are those of the specification. The last column gives the worst of the four
+corners (tt, ss_cold, ss_hot, ff_hot) where a row is judged at more than one. The drawn core alone
+passes DRC (Magic and KLayout), LVS (61 devices, 14 ports) and its dc_gain row at every corner in
+`signoff run signoff/ota_core.toml`, on 29,574 um² with 4,180 fF of extracted wiring.
 
-| row | figure at tt | limit | worst corner |
-|---|---|---|---|
-| dc_gain, lowest over ±0.8 V | 88.89 dB | at least 80 dB | 59.45 dB at ss_hot (missed, pending) |
-| unity_gain_frequency, 2 pF per output | 136.6 MHz | at least 60 MHz | 122.2 MHz at ff_hot |
-| phase_margin | 74.7 deg | at least 60 deg | 71.2 deg at ff_hot |
-| settling, 1.6 V step to 0.025% | 88.9 ns | at most 200 ns | 120.5 ns at ss_hot |
-| offset, sigma of 30 mismatch samples | 2.28 mV | at most 3 mV | tt only |
-| wakeup, pd release to ready and settled output | 2.715 us | at most 4 us | 2.715 us at tt |
-| active_power at 2 MHz | 2.85 mW | at most 5 mW | tt only |
-| powerdown_current | 0.0051 uA (see below) | at most 1 uA | 0.084 uA at ff_hot, where it is judged |
-| function_typical, gain from a staircase | 3.99979 | 3.99 to 4.01 | tt only |
-| function, INL | 0.009 LSB | at most 0.5 LSB | 0.368 LSB at ss_hot |
-| stability_nbooster, phase margin | 65.8 deg | at least 60 deg | 60.2 deg at ff_hot |
-| stability_pbooster, phase margin | 84.7 deg | at least 60 deg | 84.3 deg at ff_hot |
-| stability_cm, phase margin | 74.1 deg | at least 45 deg | 57.2 deg at ss_cold |
-| startup, bias chain to 1% | 212 ns | at most 500 ns | 367 ns at ss_hot |
-| input_noise at 1 MHz (stretch, from .noise) | 19.8 nV/rtHz | at most 15 nV/rtHz | 21.7 nV/rtHz at ff_hot (missed) |
-| thd (stretch, from the model) | not measured | at most -80 dBc | the model is not built yet |
+| row | figure at tt | limit | worst corner | from |
+|---|---|---|---|---|
+| dc_gain, lowest over ±0.8 V | 94.64 dB | at least 80 dB | 87.09 dB at ss_hot | extracted core |
+| unity_gain_frequency, 2 pF per output | 125.6 MHz | at least 60 MHz | 111.9 MHz at ss_hot | extracted core |
+| phase_margin | 65.0 deg | at least 60 deg | 61.9 deg at ff_hot | extracted core |
+| settling, 1.6 V step to 0.025% | 89.0 ns | at most 200 ns | 107.4 ns at ss_hot | stage, extracted core |
+| offset, sigma of 30 mismatch samples | 2.15 mV | at most 3 mV | tt only | stage, extracted core |
+| wakeup, pd release to ready and settled output | 2.713 us | at most 4 us | 2.713 us at tt | stage, extracted core |
+| active_power at 2 MHz | 2.93 mW | at most 5 mW | tt only | stage, extracted core |
+| powerdown_current | judged at ff_hot only | at most 1 uA | 0.097 uA at ff_hot, where it is judged | stage, extracted core |
+| function_typical, gain from a staircase | 3.99989 | 3.99 to 4.01 | tt only | stage, extracted core |
+| function, INL | 0.003 LSB | at most 0.5 LSB | 0.030 LSB at ss_hot | stage, extracted core |
+| stability_nbooster, phase margin | 66.5 deg | at least 60 deg | 63.5 deg at ff_hot | extracted core |
+| stability_pbooster, phase margin | 77.2 deg | at least 60 deg | 76.9 deg at ss_cold | extracted core |
+| stability_cm, phase margin | 68.5 deg | at least 45 deg | 54.9 deg at ss_cold | stage blocks, extracted core |
+| startup, bias chain to 1% | 367.2 ns | at most 500 ns | 621.6 ns at ss_hot (missed, pending) | bias chain, extracted core |
+| input_noise at 1 MHz (stretch, from .noise) | 20.5 nV/rtHz | at most 15 nV/rtHz | 22.7 nV/rtHz at ff_hot (missed) | extracted core |
+| thd (stretch, from the model) | not measured | at most -80 dBc | the model is not built yet | |
 
-The row powerdown_current is judged at ff_hot alone, so its tt figure comes from
-`signoff sim signoff/ikagain.toml power_down --corner tt` on the same netlists. The wakeup run forces the OTA inputs and outputs to a rail before pd falls, once to vss and once to
+The project's own configuration adds rows where matching or a crossing moves a binding figure. In the
+same run, settling under mismatch (10 samples at ss_hot) gave 104.3 to 111.1 ns, and wakeup_imbalance
+(1% of the output branch current pushing both outputs toward their rail) gave 2.382 us at ss_cold and
+at ff_hot. dc_gain_mismatch (10 samples at ss_hot) and dc_gain_ff_low_supply (ff devices at 1.62 V and
+85 C) are reported in doc/design_notes.md with the crossings. The booster loops' A_fbk is 52.4 to
+55.0 dB (NMOS) and 59.8 to 62.6 dB (PMOS) over the four corners.
+
+The wakeup run forces the OTA inputs and outputs to a rail before pd falls, once to vss and once to
 vdd, and reports the slower of the two. Its sequencer is the SystemVerilog code co-simulated in
 Icarus through d_cosim. signoff/pending lists every figure that is not met yet and every part of the
 specification that is not built yet, each with its reason.
