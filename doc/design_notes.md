@@ -80,6 +80,13 @@ release by bias_en, and each must end at the same bias and OTA currents as the o
 copy stuck at zero. At every corner they end 0.00 to 0.02% apart. A leg that never acts would be dead
 circuitry, so none is drawn, and the leg stands on the pending list.
 
+**Start-up at ss_hot on the extracted core (open).** With ota_core from its layout, the startup bench
+gave 621.6 ns at ss_hot against the 500 ns limit (367.2, 385.9 and 353.8 ns at tt, ss_cold and
+ff_hot, CI-style whole run). The schematic core gave 358 ns. The release copy's bias current is within
+1% from about 0.4 us after the release. It then dips to -1.04% for a few nanoseconds at 2.62 us while
+the OTA's own current climbs from 1.45 to 1.57 mA as it wakes, with bias_en and boost_en released
+together. The row stands on the pending list, and no fix has been tried yet.
+
 **Ringing in the start-up bench.** Trapezoidal integration left a step-to-step ringing of up to 2% in
 the metered supply currents, so a settled copy read 141.0 against 139.6 uA and the settling time came
 out near 98 us. The bench now integrates with Gear.
