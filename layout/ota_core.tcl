@@ -421,11 +421,16 @@ proc mirror_island {top in out nf} {
     return $seq
 }
 
-proc booster_n {name ox mir base port_map} {
+# local frame of one booster
+proc booster_frame {name ox mir port_map} {
     set ::prefix $name
     set ::ports $port_map
     set ::origin_x $ox
     set ::mirror $mir
+}
+
+proc booster_n {name ox mir base port_map} {
+    booster_frame $name $ox $mir $port_map
     set x0 [expr {$::channel_w + 0.5}]
     set nf [lindex [dict get $::sizes bn_mir] 3]
 
@@ -461,10 +466,7 @@ proc booster_n {name ox mir base port_map} {
 }
 
 proc booster_p {name ox mir base port_map} {
-    set ::prefix $name
-    set ::ports $port_map
-    set ::origin_x $ox
-    set ::mirror $mir
+    booster_frame $name $ox $mir $port_map
     set x0 [expr {$::channel_w + 0.5}]
     set nf [lindex [dict get $::sizes bp_mir] 3]
 
