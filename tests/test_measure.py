@@ -279,3 +279,99 @@ def test_post_startup_takes_the_later_run(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ramp_settle_ns"]) == pytest.approx(20 * math.log(100), rel=5e-3)
     assert float(printed["settle_ns"]) == pytest.approx(50 * math.log(100), rel=5e-3)
+
+
+def test_current_spread_of_known_finals():
+    assert measure.current_spread([100e-6, -99e-6, 100e-6]) == pytest.approx(0.01)
+    assert measure.current_spread([140e-6, 140e-6]) == 0.0
+
+
+@pytest.mark.parametrize("finals", [[140e-6], [0.0, 0.0, 0.0]])
+def test_current_spread_refuses_one_copy_or_all_at_zero(finals):
+    with pytest.raises(ValueError):
+        measure.current_spread(finals)
+
+
+def test_record_names_in_lower_case(tmp_path):
+    write_record(tmp_path / "startup.dat", {"time": [0.0, 1.0, 2.0], "I(vmeter_FAST)": [0.0, 1.0, 1.0]})
+    assert measure.record_names(tmp_path / "startup.dat") == ["time", "i(vmeter_fast)"]
+    with pytest.raises(measure.RecordError):
+        measure.record_names(tmp_path / "none.dat")
+
+
+def charging(time, start, tau, final=-140e-6):
+    return final * (1 - np.exp(-np.clip(time - start, 0.0, None) / tau))
+
+
+def startup_records(folder, slow_final=-140e-6, slow_ota_final=-1.5e-3, cut=False):
+    """The startup bench's two records: fast ramp and release to 4 us, slow ramp to 100.6 us."""
+    time = np.linspace(0, 4e-6, 40001)
+    write_record(folder / "startup.dat", {
+        "time": time,
+        "i(vmeter_fast)": charging(time, 1e-6, 20e-9),
+        "i(vmeter_fast_ota)": charging(time, 1e-6, 200e-9, -1.5e-3),
+        "i(vmeter_release)": charging(time, 2.0005e-6, 50e-9),
+        "i(vmeter_release_ota)": charging(time, 2.0005e-6, 100e-9, -1.5e-3)})
+    slow = np.linspace(0, 100.6e-6 if not cut else 60e-6, 5031)
+    write_record(folder / "startup_slow.dat", {
+        "time": slow,
+        "i(vmeter_slow)": charging(slow, 100e-6, 30e-9, slow_final),
+        "i(vmeter_slow_ota)": charging(slow, 100e-6, 30e-9, slow_ota_final)})
+
+
+STARTUP_ARGUMENTS = [
+    "startup", "--until", "4e-6", "--extra-record", "startup_slow.dat=100.6e-6",
+    "--copy", "fast=1e-6", "--load", "fast_ota", "--copy", "release=2.0005e-6", "--load", "release_ota",
+    "--copy", "slow=100e-6", "--load", "slow_ota",
+    "--agree", "fast,slow,release", "--agree", "fast_ota,slow_ota,release_ota"]
+
+
+def test_post_startup_copies_loads_and_extra_record(tmp_path, monkeypatch, capsys):
+    startup_records(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(STARTUP_ARGUMENTS) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["fast_settle_ns"]) == pytest.approx(20 * math.log(100), rel=5e-3)
+    assert float(printed["release_settle_ns"]) == pytest.approx(50 * math.log(100), rel=5e-3)
+    assert float(printed["slow_settle_ns"]) == pytest.approx(30 * math.log(100), rel=2e-2)
+    assert float(printed["settle_ns"]) == pytest.approx(50 * math.log(100), rel=5e-3)
+    assert float(printed["release_final_ua"]) == pytest.approx(140.0, rel=1e-4)
+    assert float(printed["slow_ota_final_ua"]) == pytest.approx(1500.0, rel=1e-4)
+    assert float(printed["spread_fast_pct"]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_post_startup_fails_on_a_copy_stuck_at_a_few_nanoamps(tmp_path, monkeypatch, capsys):
+    startup_records(tmp_path, slow_final=-3e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(STARTUP_ARGUMENTS) == 1
+    assert "apart" in capsys.readouterr().err
+
+
+def test_post_startup_fails_on_a_load_that_ends_apart(tmp_path, monkeypatch):
+    startup_records(tmp_path, slow_ota_final=-1.4e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(STARTUP_ARGUMENTS) == 1
+
+
+def test_post_startup_refuses_a_cut_extra_record(tmp_path, monkeypatch, capsys):
+    startup_records(tmp_path, cut=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(STARTUP_ARGUMENTS) == 1
+    assert "short of" in capsys.readouterr().err
+
+
+def test_post_startup_refuses_a_garbled_record(tmp_path, monkeypatch, capsys):
+    startup_records(tmp_path)
+    lines = (tmp_path / "startup.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "#-", 1)
+    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(STARTUP_ARGUMENTS) == 1
+    assert "unparsed value" in capsys.readouterr().err
+
+
+def test_post_startup_refuses_a_missing_ammeter(tmp_path, monkeypatch, capsys):
+    startup_records(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(STARTUP_ARGUMENTS[:3] + STARTUP_ARGUMENTS[5:]) == 1
+    assert "no record has the ammeter of slow, slow_ota" in capsys.readouterr().err

@@ -48,14 +48,14 @@ C {lab_pin.sym} -20 160 0 1 {name=l18 lab=bias_en}
 C {lab_pin.sym} 20 190 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l20 lab=vss}
 T {source switch, a series switch at the gate has no overdrive at ss_cold} 90 150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=MSBP L=2 W=16 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=MSBP L=2 W=48 nf=12 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 130 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} 680 160 0 1 {name=l22 lab=iref}
 C {lab_pin.sym} 720 190 0 0 {name=l23 lab=bpsw}
 C {lab_pin.sym} 720 160 0 0 {name=l24 lab=vss}
 T {NMOS copies of iref, each with a matching source switch} 660 90 0 0 0.25 0.25 {layer=4}
-T {40 uA drives the large vbp load} 790 150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 160 0 0 {name=MSBPSW L=0.15 W=16 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {120 uA: drives the large vbp load, and holds its copies within 1% when the waking OTA kicks the lines} 790 150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 160 0 0 {name=MSBPSW L=0.15 W=48 nf=12 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 0 {name=l25 lab=bpsw}
 C {lab_pin.sym} 1380 160 0 1 {name=l26 lab=bias_en}
 C {lab_pin.sym} 1420 190 0 0 {name=l27 lab=vss}
@@ -80,14 +80,14 @@ C {lab_pin.sym} 1420 290 0 0 {name=l41 lab=mnsw}
 C {lab_pin.sym} 1380 320 0 1 {name=l42 lab=bias_en}
 C {lab_pin.sym} 1420 350 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1420 320 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=MBP L=0.8 W=62.6 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=MBP L=0.8 W=187.8 nf=12 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 350 0 0 {name=l45 lab=bpx}
 C {lab_pin.sym} 2080 320 0 1 {name=l46 lab=vbp}
 C {lab_pin.sym} 2120 290 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2120 320 0 0 {name=l48 lab=vdd}
 T {vbp, wide-swing diode} 2060 250 0 0 0.25 0.25 {layer=4}
 T {top-source density} 2190 310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MBPK L=0.8 W=96 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MBPK L=0.8 W=288 nf=12 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l49 lab=vbp}
 C {lab_pin.sym} -20 480 0 1 {name=l50 lab=vcgp}
 C {lab_pin.sym} 20 450 0 0 {name=l51 lab=bpx}
@@ -308,3 +308,34 @@ C {lab_pin.sym} 2800 1090 0 1 {name=l303 lab=gnm}
 C {lab_pin.sym} 2800 1150 0 1 {name=l304 lab=gnx}
 C {lab_pin.sym} 2780 1120 0 1 {name=l305 lab=vss}
 T {margin above the replica's knee} 2890 1110 0 0 0.18 0.18 {}
+T {start-up leg: pulls vcgp down if vbn is still low 0.3 us after bias_en} 2760 1530 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1600 0 0 {name=MSUP L=10 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1570 0 0 {name=l310 lab=vdd}
+C {lab_pin.sym} 2780 1600 0 1 {name=l311 lab=enb}
+C {lab_pin.sym} 2820 1630 0 0 {name=l312 lab=su}
+C {lab_pin.sym} 2820 1600 0 0 {name=l313 lab=vdd}
+T {long pull-up, off in power-down} 2890 1590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1760 0 0 {name=MSUD L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 1730 0 0 {name=l314 lab=su}
+C {lab_pin.sym} 2780 1760 0 1 {name=l315 lab=vbn}
+C {lab_pin.sym} 2820 1790 0 0 {name=l316 lab=vss}
+C {lab_pin.sym} 2820 1760 0 0 {name=l317 lab=vss}
+T {detector: lvt, overpowers MSUP once vbn passes about 0.45 V} 2890 1750 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1920 0 0 {name=MSUC L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1890 0 0 {name=l318 lab=su}
+C {lab_pin.sym} 2780 1920 0 1 {name=l319 lab=enb}
+C {lab_pin.sym} 2820 1950 0 0 {name=l320 lab=vss}
+C {lab_pin.sym} 2820 1920 0 0 {name=l321 lab=vss}
+T {holds the leg off in power-down} 2890 1910 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2080 0 0 {name=MSUK L=4 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 2050 0 0 {name=l322 lab=vcgp}
+C {lab_pin.sym} 2780 2080 0 1 {name=l323 lab=su}
+C {lab_pin.sym} 2820 2110 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 2820 2080 0 0 {name=l325 lab=vss}
+T {weak kick, opens every PMOS cascode of the chain} 2890 2070 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2240 0 0 {name=MSUT L=5 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 2210 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 2780 2240 0 1 {name=l327 lab=su}
+C {lab_pin.sym} 2820 2270 0 0 {name=l328 lab=vss}
+C {lab_pin.sym} 2820 2240 0 0 {name=l329 lab=vss}
+T {timing capacitor: a normal start pulls su down before it reaches the kick threshold} 2890 2230 0 0 0.18 0.18 {}

@@ -69,23 +69,47 @@ to match.
 vcmi down. At W = 40 um it keeps 0.320 V, and about 0.23 V with the input common mode 0.09 V above
 vcmi. This is the tightest headroom in the design.
 
-**No state at zero current (start-up leg not drawn).** The folding-node references were expected to
-form a replica loop that can rest at zero current, which a start-up leg would have to break. As built,
-each replica branch is pushed by a mirrored copy of iref, so no branch waits on its own current. bias_hs
-alone was started with uic from all 16 combinations of vbn, vcgn, vbp and vcgp at the rails, at
-ss_cold and ff_hot, and every start reached the same point within 2 us (152.7 uA, vbn 0.732 V,
-vcgn 0.929 V at ss_cold; 166.5 uA, vbn 0.639 V, vcgn 0.848 V at ff_hot). These were one-off runs of a
-scratch deck, not kept. The startup bench runs three copies, on supply ramps of 1 us and 100 us and on a
-release by bias_en, and each must end at the same bias and OTA currents as the others, which catches a
-copy stuck at zero. At every corner they end 0.00 to 0.02% apart. A leg that never acts would be dead
-circuitry, so none is drawn, and the leg stands on the pending list.
+**No state at zero current; the start-up leg as a safety net.** The folding-node references were
+expected to form a replica loop that can rest at zero current, which a start-up leg would have to break.
+As built, each replica branch is pushed by a mirrored copy of iref, so no branch waits on its own
+current. bias_hs alone was started with uic from all 16 combinations of vbn, vcgn, vbp and vcgp at the
+rails, at ss_cold and ff_hot, and every start reached the same point within 2 us (152.7 uA, vbn
+0.732 V, vcgn 0.929 V at ss_cold; 166.5 uA, vbn 0.639 V, vcgn 0.848 V at ff_hot, before the vbp
+branch was tripled). These were one-off runs of a scratch deck, not kept.
 
-**Start-up at ss_hot on the extracted core (open).** With ota_core from its layout, the startup bench
-gave 621.6 ns at ss_hot against the 500 ns limit (367.2, 385.9 and 353.8 ns at tt, ss_cold and
-ff_hot, CI-style whole run). The schematic core gave 358 ns. The release copy's bias current is within
-1% from about 0.4 us after the release. It then dips to -1.04% for a few nanoseconds at 2.62 us while
-the OTA's own current climbs from 1.45 to 1.57 mA as it wakes, with bias_en and boost_en released
-together. The row stands on the pending list, and no fix has been tried yet.
+The specification's chain has a start-up leg all the same, and bias_hs now has one (MSUP, MSUD, MSUC,
+MSUT, MSUK): after bias_en, a 10 um long pull-up charges a 5 x 5 um timing capacitor, and if vbn is
+still low when that node passes the threshold of a weak NMOS (0.42/4 um), the NMOS pulls vcgp down and
+opens every PMOS cascode of the chain. An lvt detector on vbn pulls the node back to a few millivolts
+once the sink bias is up, and in power-down the node is held at ground. The first cut pulled vcgp
+with a 2/1 um device and no timing capacitor. It acted in every start and undershot vcgp to 0.74 V at
+ff_hot, and vcgp then took more than a microsecond to return, because the replica can raise vcgp only
+by the small difference between its source replica's current and the iref copy's. The leg as drawn
+acts weakly: in the release copy its timing node peaks at 0.62 to 0.91 V and is back below 10 mV within
+0.13 us. Scratch runs of the release copy alone (not kept), with and without the leg, at tt, ss_cold,
+ff_hot and the crossings with ss devices and passives low and with fs devices at 1.62 V, ended at the
+same vcgp within 0.3 mV. The chain's current was 0.9 to 1.5 uA higher with the leg: that is the
+pull-up's trickle through the detector, which the leg keeps drawing. Settling times differed by less
+than 6 ns. With the leg removed, the chain is left in no other state; the leg is kept for a start that
+analysis and these runs do not show.
+
+**Start-up at ss_hot on the extracted core.** With ota_core from its layout, the startup bench gave
+621.6 ns at ss_hot against the 500 ns limit (367.2, 385.9 and 353.8 ns at tt, ss_cold and ff_hot,
+CI-style whole run on commit 608047c). The schematic core had given 358 ns. The release copy's bias
+current was within 1% from about 0.4 us after the release, then dipped to -1.06% for about 10 ns at
+2.61 us. With the CMFB held, the OTA's output common mode runs from 1.36 V to 0.2 V in 50 ns there, as
+the boosters come up, and its edge pushes about 0.5 uA each into vbp and vcgp through the sources' and
+boosters' overlap capacitances. vbp itself moved by 0.6 mV; most of the dip is that charge passing
+through the chain's supply pin. Three attempts, in scratch runs of the release copy alone (not kept):
+a 2 pF MOS capacitor from vbp and from vcgp to vdd gave -1.15% (616 ns), because the kick then returns
+through the capacitor and the same pin; doubling the vbp and vcgp branches gave -0.95% at tt and
+-1.09% with fs devices at 1.62 V; tripling the vbp diode branch (MSBP, its switch, MBP and MBPK, from
+40 to 120 uA) gave -0.69 to -0.95% over the four corners and two crossings. The third is built. The
+kick's charge is unchanged; the chain's current is larger, and vbp now settles in about 250 ns rather
+than 345 ns, so the release copy settles before the OTA wakes. `signoff sim signoff/ikagain.toml startup`
+at the four corners then gave 246.1 ns at tt, 292.9 ns at ss_cold, 270.6 ns at ss_hot and 229.6 ns at
+ff_hot, with the worst dip after 0.45 us at -0.63 to -0.76%. The chain now draws 211 to 228 uA, within
+the 250 uA budget of bias_hs, and active power at tt is 3.07 mW.
 
 **Ringing in the start-up bench.** Trapezoidal integration left a step-to-step ringing of up to 2% in
 the metered supply currents, so a settled copy read 141.0 against 139.6 uA and the settling time came
@@ -245,21 +269,24 @@ figures to the last digit as with Sparse.
 `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and
 passive ranges that no corner covers (ota_core: open_loop, booster_loop and gain_swing; bias_hs:
 startup; cmfb_sc: cm_loop; tgate, clock_driver and the stage: settling). Its last run was on the
-schematic of the resized OTA and bias chain, before ota_core was judged from its layout, so it reflects
-the circuits and not the extracted wiring. Every figure is held to the specification's limit.
+schematic of the resized OTA and bias chain, before ota_core was judged from its layout, so its
+figures reflect the circuits and not the extracted wiring, except the startup column. That column is
+from `tools/crossings.py --bench startup` after the vbp branch was tripled and the start-up leg drawn,
+with ota_core from its extracted layout. Every figure is held to the specification's limit.
 
 | case | UGF (MHz) | PM (deg) | NMOS booster PM (deg) | PMOS booster PM (deg) | dc_gain (dB) | CM loop PM (deg) | settling (ns) | startup (ns) |
 |---|---|---|---|---|---|---|---|---|
-| ff devices at 1.62 V and 85 C | 116.4 | 65.84 | 65.8 | 81.61 | 86.38 | 68.27 | 95.65 | 346.4 |
-| ss devices at 1.98 V and -40 C | 160.1 | 70.7 | 71.28 | 81.56 | 98.32 | 69.58 | 75.7 | 329.7 |
-| ss devices at 1.62 V and 85 C, resistors and capacitors low | 122.1 | 66.48 | 67.17 | 81.05 | 87.25 | 65.43 | 91.53 | **556.2** (missed) |
-| ff devices at 1.98 V and 85 C, resistors and capacitors high | 115.6 | 69.33 | 68.07 | 82.2 | 95.67 | 71.2 | 103.3 | 346.7 |
-| sf devices at 1.62 V and 85 C | 120.1 | 69.39 | 69.07 | 81.24 | 87.89 | 68.03 | 95.27 | 337.6 |
-| fs devices at 1.62 V and 85 C | 111.8 | 66.97 | 64.48 | 81.88 | 84.37 | 66.7 | 106.1 | **543.8** (missed) |
+| ff devices at 1.62 V and 85 C | 116.4 | 65.84 | 65.8 | 81.61 | 86.38 | 68.27 | 95.65 | 248.2 |
+| ss devices at 1.98 V and -40 C | 160.1 | 70.7 | 71.28 | 81.56 | 98.32 | 69.58 | 75.7 | 223.9 |
+| ss devices at 1.62 V and 85 C, resistors and capacitors low | 122.1 | 66.48 | 67.17 | 81.05 | 87.25 | 65.43 | 91.53 | 280.8 |
+| ff devices at 1.98 V and 85 C, resistors and capacitors high | 115.6 | 69.33 | 68.07 | 82.2 | 95.67 | 71.2 | 103.3 | 235.5 |
+| sf devices at 1.62 V and 85 C | 120.1 | 69.39 | 69.07 | 81.24 | 87.89 | 68.03 | 95.27 | 265.0 |
+| fs devices at 1.62 V and 85 C | 111.8 | 66.97 | 64.48 | 81.88 | 84.37 | 66.7 | 106.1 | 249.6 |
 
 ff devices at 1.62 V and 85 C is kept as the row dc_gain_ff_low_supply of the project's configuration,
-since signoff can hold a corner at another supply. The two startup misses need process and passive
-corners that the locked configuration lacks, so they stand on the pending list with their figures.
+since signoff can hold a corner at another supply. The earlier run missed startup with ss devices and
+passives low (556.2 ns) and with fs devices at 1.62 V (543.8 ns), on the schematic core; the startup
+entry under Bias chain gives the cause and the fix, and both cases now meet the limit.
 
 ## Sequencer co-simulation
 
