@@ -24,38 +24,39 @@ one-stage swing at 1.62 V. A SystemVerilog sequencer brings the stage out of pow
 
 ## Results
 
-Every figure below comes from the last whole `signoff run signoff/ikagain.toml`, in a clean clone
-as CI runs it. ota_core is simulated from its extracted layout (Magic, capacitance only), and the
-other blocks from their schematic netlists with estimated wire loads and MIM bottom-plate
-capacitance. The limits are those of the specification. The last column gives the worst of the four
-corners (tt, ss_cold, ss_hot, ff_hot) where a row is judged at more than one. The drawn core alone
-passes DRC (Magic and KLayout), LVS (61 devices, 14 ports) and its dc_gain row at every corner in
-`signoff run signoff/ota_core.toml`, on 29,574 um² with 4,180 fF of extracted wiring.
+Every figure below comes from the last whole `signoff run signoff/ikagain.toml`, run on commit 91f9720
+in the project's own build tree (it ended SIGNOFF OPEN, 18 of 23 specification items met, the planted
+fault caught). ota_core is simulated from its extracted layout (Magic, capacitance only), and the
+other blocks from their schematic netlists with estimated wire loads and MIM bottom-plate capacitance.
+The limits are those of the specification. The last column gives the worst of the four corners (tt,
+ss_cold, ss_hot, ff_hot) where a row is judged at more than one. The drawn core alone passes DRC
+(Magic and KLayout), LVS (61 devices, 14 ports) and its dc_gain row at every corner in `signoff run
+signoff/ota_core.toml`, on 29,574 um² with 4,180 fF of extracted wiring.
 
 | row | figure at tt | limit | worst corner | from |
 |---|---|---|---|---|
-| dc_gain, lowest over ±0.8 V | 94.64 dB | at least 80 dB | 87.09 dB at ss_hot | extracted core |
-| unity_gain_frequency, 2 pF per output | 125.6 MHz | at least 60 MHz | 111.9 MHz at ss_hot | extracted core |
+| dc_gain, lowest over ±0.8 V | 94.65 dB | at least 80 dB | 87.06 dB at ss_hot | extracted core |
+| unity_gain_frequency, 2 pF per output | 125.6 MHz | at least 60 MHz | 112.0 MHz at ss_hot | extracted core |
 | phase_margin | 65.0 deg | at least 60 deg | 61.9 deg at ff_hot | extracted core |
-| settling, 1.6 V step to 0.025% | 89.0 ns | at most 200 ns | 107.4 ns at ss_hot | stage, extracted core |
-| offset, sigma of 30 mismatch samples | 2.15 mV | at most 3 mV | tt only | stage, extracted core |
-| wakeup, pd release to ready and settled output | 2.713 us | at most 4 us | 2.713 us at tt | stage, extracted core |
-| active_power at 2 MHz | 2.93 mW | at most 5 mW | tt only | stage, extracted core |
-| powerdown_current | judged at ff_hot only | at most 1 uA | 0.097 uA at ff_hot, where it is judged | stage, extracted core |
+| settling, 1.6 V step to 0.025% | 89.0 ns | at most 200 ns | 107.3 ns at ss_hot | stage, extracted core |
+| offset, sigma of 30 mismatch samples | 2.25 mV | at most 3 mV | tt only | stage, extracted core |
+| wakeup, pd release to ready and settled output | 2.382 us | at most 4 us | 2.382 us at every corner | stage, extracted core |
+| active_power at 2 MHz | 3.07 mW | at most 5 mW | tt only | stage, extracted core |
+| powerdown_current | judged at ff_hot only | at most 1 uA | 0.099 uA at ff_hot, where it is judged | stage, extracted core |
 | function_typical, gain from a staircase | 3.99989 | 3.99 to 4.01 | tt only | stage, extracted core |
-| function, INL | 0.003 LSB | at most 0.5 LSB | 0.030 LSB at ss_hot | stage, extracted core |
-| stability_nbooster, phase margin | 66.5 deg | at least 60 deg | 63.5 deg at ff_hot | extracted core |
-| stability_pbooster, phase margin | 77.2 deg | at least 60 deg | 76.9 deg at ss_cold | extracted core |
-| stability_cm, phase margin | 68.5 deg | at least 45 deg | 54.9 deg at ss_cold | stage blocks, extracted core |
-| startup, bias chain to 1% | 367.2 ns | at most 500 ns | 621.6 ns at ss_hot (missed, pending) | bias chain, extracted core |
+| function, INL | 0.003 LSB | at most 0.5 LSB | 0.031 LSB at ss_hot | stage, extracted core |
+| stability_nbooster, phase margin | 66.5 deg | at least 60 deg | 63.6 deg at ff_hot | extracted core |
+| stability_pbooster, phase margin | 76.8 deg | at least 60 deg | 76.6 deg at ss_cold | extracted core |
+| stability_cm, phase margin | 68.4 deg | at least 45 deg | 54.8 deg at ss_cold | stage blocks, extracted core |
+| startup, bias chain to 1% | 246.1 ns | at most 500 ns | 292.9 ns at ss_cold | bias chain, extracted core |
 | input_noise at 1 MHz (stretch, from .noise) | 20.5 nV/rtHz | at most 15 nV/rtHz | 22.7 nV/rtHz at ff_hot (missed) | extracted core |
 | thd (stretch, from the model) | not measured | at most -80 dBc | the model is not built yet | |
 
 The project's own configuration adds rows where matching or a crossing moves a binding figure. In the
-same run, settling under mismatch (10 samples at ss_hot) gave 104.3 to 111.1 ns, and wakeup_imbalance
+same run, settling under mismatch (10 samples at ss_hot) gave 104.8 to 110.5 ns, wakeup_imbalance
 (1% of the output branch current pushing both outputs toward their rail) gave 2.382 us at ss_cold and
-at ff_hot. dc_gain_mismatch (10 samples at ss_hot) and dc_gain_ff_low_supply (ff devices at 1.62 V and
-85 C) are reported in doc/design_notes.md with the crossings. The booster loops' A_fbk is 52.4 to
+at ff_hot, dc_gain under mismatch (10 samples at ss_hot) gave 81.97 to 88.09 dB, and
+dc_gain_ff_low_supply (ff devices at 1.62 V and 85 C) gave 86.47 dB. The booster loops' A_fbk is 52.4 to
 55.0 dB (NMOS) and 59.8 to 62.6 dB (PMOS) over the four corners.
 
 The wakeup run forces the OTA inputs and outputs to a rail before pd falls, once to vss and once to

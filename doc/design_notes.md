@@ -264,6 +264,18 @@ now runs on KLU, and Sparse is set back for the analyses after it, because KLU b
 open_loop at ss_cold on the extracted core then took 69 s, and open_loop and noise at tt gave the same
 figures to the last digit as with Sparse.
 
+**A planted fault that never ended.** With the vcgp source replica drawn as lvt (the planted circuit
+fault), the clocked DC point on KLU with trapezoidal steps had not ended after 30 minutes at ss_cold,
+so signoff timed the run out and the fault check alone took half an hour. Scratch runs of the DC-point
+deck at ss_cold (not kept) showed the stall with the present and the earlier bias chain alike, and
+neither with Sparse (under 4 minutes) nor with KLU and Gear (106 s). A step limit of 4 ns or 20 ns on
+KLU with trapezoidal steps did not help. The DC-point transient now runs with Gear. Against
+trapezoidal steps, on the extracted core and the same deck, it moved the clocked output common mode
+by 0.3 mV at ss_cold, 0.03 mV at ss_hot, 1.0 mV at tt and 6.7 mV at ff_hot, and took 69 to 192 s a
+run against 57 to 76 s. In the whole sign-off run on commit 91f9720 the fault check took 260 s. dc_gain there was
+94.65 dB at tt and 87.06 dB at ss_hot, against 94.64 and 87.09 dB in the last whole run with
+trapezoidal steps, which also had the earlier vbp branch.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and
