@@ -308,19 +308,19 @@ C {lab_pin.sym} 2800 1090 0 1 {name=l303 lab=gnm}
 C {lab_pin.sym} 2800 1150 0 1 {name=l304 lab=gnx}
 C {lab_pin.sym} 2780 1120 0 1 {name=l305 lab=vss}
 T {margin above the replica's knee} 2890 1110 0 0 0.18 0.18 {}
-T {start-up leg: pulls vcgp down if vbn is still low 0.3 us after bias_en} 2760 1530 0 0 0.25 0.25 {layer=4}
+T {start-up leg: pulls vcgp down while vbn is low after bias_en} 2760 1530 0 0 0.25 0.25 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1600 0 0 {name=MSUP L=10 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1570 0 0 {name=l310 lab=vdd}
 C {lab_pin.sym} 2780 1600 0 1 {name=l311 lab=enb}
 C {lab_pin.sym} 2820 1630 0 0 {name=l312 lab=su}
 C {lab_pin.sym} 2820 1600 0 0 {name=l313 lab=vdd}
-T {long pull-up, off in power-down} 2890 1590 0 0 0.18 0.18 {}
+T {long pull-up, off in power-down, about 1 uA once started} 2890 1590 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1760 0 0 {name=MSUD L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1730 0 0 {name=l314 lab=su}
 C {lab_pin.sym} 2780 1760 0 1 {name=l315 lab=vbn}
 C {lab_pin.sym} 2820 1790 0 0 {name=l316 lab=vss}
 C {lab_pin.sym} 2820 1760 0 0 {name=l317 lab=vss}
-T {detector: lvt, overpowers MSUP once vbn passes about 0.45 V} 2890 1750 0 0 0.18 0.18 {}
+T {detector: lvt, overpowers MSUP once the sink bias vbn is up} 2890 1750 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1920 0 0 {name=MSUC L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1890 0 0 {name=l318 lab=su}
 C {lab_pin.sym} 2780 1920 0 1 {name=l319 lab=enb}
@@ -338,4 +338,4 @@ C {lab_pin.sym} 2820 2210 0 0 {name=l326 lab=vss}
 C {lab_pin.sym} 2780 2240 0 1 {name=l327 lab=su}
 C {lab_pin.sym} 2820 2270 0 0 {name=l328 lab=vss}
 C {lab_pin.sym} 2820 2240 0 0 {name=l329 lab=vss}
-T {timing capacitor: a normal start pulls su down before it reaches the kick threshold} 2890 2230 0 0 0.18 0.18 {}
+T {timing capacitor: delays the kick, so a normal start sees it only weakly} 2890 2230 0 0 0.18 0.18 {}

@@ -85,8 +85,8 @@ once the sink bias is up, and in power-down the node is held at ground. The firs
 with a 2/1 um device and no timing capacitor. It acted in every start and undershot vcgp to 0.74 V at
 ff_hot, and vcgp then took more than a microsecond to return, because the replica can raise vcgp only
 by the small difference between its source replica's current and the iref copy's. The leg as drawn
-acts weakly: in the release copy its timing node peaks at 0.62 to 0.91 V and is back below 10 mV within
-0.13 us. Scratch runs of the release copy alone (not kept), with and without the leg, at tt, ss_cold,
+acts weakly: in the release copy its timing node peaks at 0.62 to 0.91 V between 90 and 171 ns after
+the release and is below 50 mV by 0.19 us. Scratch runs of the release copy alone (not kept), with and without the leg, at tt, ss_cold,
 ff_hot and the crossings with ss devices and passives low and with fs devices at 1.62 V, ended at the
 same vcgp within 0.3 mV. The chain's current was 0.9 to 1.5 uA higher with the leg: that is the
 pull-up's trickle through the detector, which the leg keeps drawing. Settling times differed by less
