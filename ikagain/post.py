@@ -56,11 +56,7 @@ def gain_swing(args):
 
 
 def startup(args):
-    copies = [tuple(item.split("=", 1)) for item in args.copy] or [
-        ("ramp", args.ramp_end), ("release", args.release)]
-    if any(event is None for _, event in copies):
-        raise ValueError("every copy needs the time of its ramp end or release")
-    events = {label: float(event) for label, event in copies}
+    events = {label: float(event) for label, event in (item.split("=", 1) for item in args.copy)}
     loads = list(args.load)
     records = [(args.record, args.until)] + [
         (name, float(until)) for name, until in (item.split("=", 1) for item in args.extra_record)]
@@ -156,10 +152,8 @@ def main(argv=None):
     command = commands.add_parser("startup")
     command.add_argument("--record", default="startup.dat")
     command.add_argument("--until", type=float, required=True)
-    command.add_argument("--ramp-end", type=float)
-    command.add_argument("--release", type=float)
     command.add_argument("--extra-record", action="append", default=[], metavar="FILE=UNTIL")
-    command.add_argument("--copy", action="append", default=[], metavar="LABEL=TIME")
+    command.add_argument("--copy", action="append", required=True, metavar="LABEL=TIME")
     command.add_argument("--load", action="append", default=[], metavar="LABEL")
     command.add_argument("--agree", action="append", default=[], metavar="LABEL,LABEL,...")
     command.add_argument("--tolerance", type=float, default=0.01)

@@ -275,7 +275,7 @@ def test_post_startup_takes_the_later_run(tmp_path, monkeypatch, capsys):
     write_record(tmp_path / "startup.dat", {"time": time, "i(vmeter_ramp)": ramp,
                                             "i(vmeter_release)": release})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["startup", "--until", "4e-6", "--ramp-end", "100e-9", "--release", "1e-6"]) == 0
+    assert post.main(["startup", "--until", "4e-6", "--copy", "ramp=100e-9", "--copy", "release=1e-6"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ramp_settle_ns"]) == pytest.approx(20 * math.log(100), rel=5e-3)
     assert float(printed["settle_ns"]) == pytest.approx(50 * math.log(100), rel=5e-3)
