@@ -1,19 +1,24 @@
-// Wakes the amplifier from power-down. pd clears every output at once, and its release passes a two-flop
-// synchroniser on phase 1 whose second flop is bias_en, after which boost_en, cmfb_en and ready follow one
-// cycle apart. The macro has no power-on reset, so the flops may come up in any state with pd low, and from
-// each of them the outputs rise in order within five phase-1 edges, ready is never high without the three
-// enables, and the clock stops only in power-down or once ready is reached.
+// Wakes the amplifier from power-down and after a power-on reset. pd or por clears every output at once, and
+// the release passes a two-flop synchroniser on phase 1 whose second flop is bias_en, after which boost_en,
+// cmfb_en and ready follow one cycle apart. After a por release only, the synchroniser first waits 2,048
+// phase-1 cycles so that a slow supply ramp reaches its range, and pd high at a clock edge cancels that wait.
+// The kit's clock gate runs phase 1 through the wait and the wake-up and stops it in power-down and at ready.
 
 `timescale 1ns / 1ps
 
 module wake_sequencer (
     input  logic clk,
     input  logic pd,
+    input  logic por,
     output logic bias_en,
     output logic boost_en,
     output logic cmfb_en,
     output logic ready
 );
+
+    logic clear;
+    logic waiting;
+    logic [10:0] wait_count;
 
     logic release_sample;
     logic bias_state;
@@ -23,34 +28,47 @@ module wake_sequencer (
 
     logic finished;
     logic clock_enable;
-    logic enable_latched;
     logic gated_clock;
 
-    // Clock gate
-    // The enable takes pd directly, so a release close to a rising edge can give a runt clock pulse. At
-    // that moment only the first synchroniser flop has D unequal to Q, and resolving that is its job.
-    assign finished = release_sample & ready;
-    assign clock_enable = ~pd & ~finished;
+    assign clear = pd | por;
 
-    always_latch begin
-        if (!clk)
-            enable_latched = clock_enable;
+    // Clock gate
+    assign finished = release_sample & ready;
+    assign clock_enable = waiting | ~(pd | finished);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK(clk),
+        .GATE(clock_enable),
+        .GCLK(gated_clock)
+    );
+
+    // Power-on wait
+    // pd reaches this flop without a synchroniser. A pd edge close to a clock edge may cancel the wait or
+    // not, and both are valid. Nothing reads the flop until the next clock low, so it has half a cycle to
+    // settle. The cancel is synchronous because a flop with both por and pd as asynchronous controls would
+    // simulate differently from the kit's cell when both are high and one falls.
+    always_ff @(posedge gated_clock or posedge por) begin
+        if (por) begin
+            waiting    <= 1'b1;
+            wait_count <= '0;
+        end else if (waiting) begin
+            waiting    <= ~pd & (wait_count != 11'd2047);
+            wait_count <= wait_count + 11'd1;
+        end
     end
 
-    assign gated_clock = clk & enable_latched;
-
     // Synchroniser and enable chain
-    // Each step follows the gated outputs rather than its own flop, so a state left by the supply ramp
-    // counts as the ordered prefix it shows and grows by one step a cycle, never falling back.
-    always_ff @(posedge gated_clock or posedge pd) begin
-        if (pd) begin
+    // Each step follows the gated outputs rather than its own flop, so any start state counts as the
+    // ordered prefix it shows and grows by one step a cycle, never falling back.
+    always_ff @(posedge gated_clock or posedge clear) begin
+        if (clear) begin
             release_sample <= 1'b0;
             bias_state     <= 1'b0;
             boost_state    <= 1'b0;
             cmfb_state     <= 1'b0;
             ready_state    <= 1'b0;
         end else begin
-            release_sample <= 1'b1;
+            release_sample <= ~waiting;
             bias_state     <= release_sample | bias_en;
             boost_state    <= bias_en;
             cmfb_state     <= boost_en;
@@ -59,7 +77,7 @@ module wake_sequencer (
     end
 
     // Ordered outputs
-    // Each output is gated by the earlier ones, so the order also holds before the first edge after the ramp.
+    // Each output is gated by the earlier ones, so the order also holds before the first clock edge.
     assign bias_en  = bias_state;
     assign boost_en = bias_state & boost_state;
     assign cmfb_en  = bias_state & boost_state & cmfb_state;

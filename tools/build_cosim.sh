@@ -21,12 +21,18 @@ for file in ivlng.so ivlng.vpi libvvp.so; do
 done
 
 # Compile
+# The clock gate is the kit's cell, so its functional model comes from the kit as a library file.
 [ -f "$root/rtl/wake_sequencer.sv" ] || fail "$root/rtl/wake_sequencer.sv missing"
+kit_verilog=${PDK_ROOT:?PDK_ROOT not set}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+for file in primitives.v sky130_fd_sc_hd.v; do
+    [ -f "$kit_verilog/$file" ] || fail "$kit_verilog/$file missing"
+done
 mkdir -p "$out"
 out=$(cd "$out" && pwd -P)
 out_ready=1
 rm -f "$out/wake_sequencer.vvp" "$out/wake_sequencer_model.spice"
-iverilog -g2012 -o "$out/wake_sequencer.vvp" "$root/rtl/wake_sequencer.sv" \
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s wake_sequencer -o "$out/wake_sequencer.vvp" \
+    -l "$kit_verilog/primitives.v" -l "$kit_verilog/sky130_fd_sc_hd.v" "$root/rtl/wake_sequencer.sv" \
     || fail "iverilog failed on rtl/wake_sequencer.sv"
 
 # Model line
@@ -54,9 +60,10 @@ wake_sequencer co-simulation smoke run
 .include $smoke/model.spice
 vphi1 phi1 0 pulse(0 1.8 250n 1n 1n 249n 500n)
 vpd pd 0 pwl(0 1.8 1u 1.8 1.001u 0)
-abridge_in [phi1 pd] [phi1_d pd_d] smoke_in
+vpor por 0 pwl(0 0 10n 0 11n 1.8 20n 1.8 21n 0)
+abridge_in [phi1 pd por] [phi1_d pd_d por_d] smoke_in
 .model smoke_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
-asequencer [phi1_d pd_d] [bias_d boost_d cmfb_d ready_d] wake_sequencer_rtl
+asequencer [phi1_d pd_d por_d] [bias_d boost_d cmfb_d ready_d] wake_sequencer_rtl
 abridge_out [ready_d] [ready] smoke_out
 .model smoke_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p
 .control

@@ -3,21 +3,26 @@
 .include $ROOT/build/cosim/wake_sequencer_model.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt sequencer_cosim phi1 pd bias_en boost_en cmfb_en ready vdd vss
+.subckt sequencer_cosim phi1 pd por bias_en boost_en cmfb_en ready vdd vss
 
-* Power-down at start
-* Icarus takes the inputs' first values before its processes start, so a pd high from the start would
-* clear nothing. Hold pd low toward Icarus for the first picosecond to give it a rising edge.
+* Power-on reset at start
+* A bench that starts from an operating point skips the supply ramp, and Icarus starts every flop at x.
+* A por pulse toward Icarus from 1 to 3 ns stands for the power-on reset. Icarus takes the inputs' first
+* values before its processes start, so an input high from the start gives no edge. pd is held low toward
+* Icarus for the first picosecond, and the por pulse starts low. With pd high, the first phase-1 edge
+* cancels the power-on wait, so a later pd release is not delayed.
 bpd_seen pd_seen vss v = time > 1p ? v(pd, vss) : 0
+vpor_start por_start vss pwl(0 0 1n 0 1.01n {vdd} 3n {vdd} 3.01n 0)
+bpor_seen por_seen vss v = max(v(por, vss), v(por_start, vss))
 
 * Input bridges
 * One threshold at vdd/2: a band between in_low and in_high reaches Icarus as x, and 0 to x to 1 counts
 * as two rising edges.
-abridge_in [%vd(phi1 vss) %vd(pd_seen vss)] [phi1_d pd_d] sequencer_in
+abridge_in [%vd(phi1 vss) %vd(pd_seen vss) %vd(por_seen vss)] [phi1_d pd_d por_d] sequencer_in
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Sequencer
-asequencer [phi1_d pd_d] [bias_d boost_d cmfb_d ready_d] wake_sequencer_rtl
+asequencer [phi1_d pd_d por_d] [bias_d boost_d cmfb_d ready_d] wake_sequencer_rtl
 
 * Output bridges
 abridge_out [bias_d boost_d cmfb_d ready_d] [%vd(bias_a vss) %vd(boost_a vss) %vd(cmfb_a vss) %vd(ready_a vss)] sequencer_out

@@ -17,7 +17,9 @@ vin_n vin_n 0 {vdd/2-0.1}
 vpd pd 0 pwl(0 {vdd} 2123.4n {vdd} 2124.4n 0)
 
 * Sequencer, one for both copies
-xsequencer phi1 pd bias_en boost_en cmfb_en ready vdd 0 sequencer_cosim
+* por is held low until the power-on reset cell is part of the harness.
+vpor por 0 0
+xsequencer phi1 pd por bias_en boost_en cmfb_en ready vdd 0 sequencer_cosim
 
 * Two copies of the stage
 * In power-down the top plates and the outputs float, and a long power-down lets them leak to a rail.
