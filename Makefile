@@ -6,9 +6,9 @@ NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test stage check signoff switch_ron clean layout layout_png
+.PHONY: all netlists cosim sequencer_cells sequencer_cells_check test stage check signoff switch_ron clean layout layout_png
 
-all: netlists cosim layout
+all: netlists cosim sequencer_cells layout
 
 # netlists
 netlists: $(LEAVES:%=$(NETLIST)/%.spice) $(NETLIST)/ota_core.spice $(CELLS:%=build/lvs/%.spice)
@@ -27,6 +27,19 @@ build/lvs/%.spice: $(NETLIST)/%.spice
 # sequencer for co-simulation
 cosim:
 	tools/build_cosim.sh build/cosim
+
+# sequencer as the kit's standard cells, for power_down
+sequencer_cells: build/sequencer/wake_sequencer_cells.spice
+
+build/sequencer/wake_sequencer_cells.spice: rtl/wake_sequencer.sv tools/sequencer_cells.sh tools/cell_netlist.py
+	PYTHON=$(PYTHON) tools/sequencer_cells.sh build/sequencer
+
+# wake-up of the cell netlist at tt, outside CI
+sequencer_cells_check: sequencer_cells
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/sequencer/.spiceinit
+	cd build/sequencer && ROOT=$(CURDIR) ngspice -b $(CURDIR)/benches/sequencer_cells.sp > sequencer_cells.log 2>&1
+	@grep -a -E '^[a-z_]+ += ' build/sequencer/sequencer_cells.log
+	@grep -a -q '^in_order *= *1' build/sequencer/sequencer_cells.log || { echo "sequencer_cells_check: not woken in order, see build/sequencer/sequencer_cells.log" >&2; exit 1; }
 
 # measurement code
 test:
