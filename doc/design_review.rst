@@ -119,15 +119,15 @@ simulations. No requirement of the specification was eased.
      - With no power-on reset, vdd can ramp with pd low and the sequencer's
        flops start in any state, for example ready high with bias_en low.
        A sequencer that then gates its clock as idle never leaves that state.
-     - The sequencer never holds ready without all three enables, gates its
-       clock only while pd is high, and walks from any state with pd low to
-       ready in order. A one-off Icarus run from each of the 32 start states
-       with pd low reached ready in order within five phase-1 edges, but with
-       every flop high it shows ready at once, before the bias has settled.
-       A power-on reset that clears the sequencer as pd does is not built
-       yet.
-     - sequencer RTL bench from random start states (not built yet), listed
-       on the pending list
+     - The sequencer never holds ready without all three enables and walks
+       from any state with pd low to ready in order. Its por input clears it
+       as pd does and starts a wait of 2,048 phase-1 edges before the
+       synchroniser. The testbench deposits every start state of the 17
+       flops with pd low, pulses por and checks the wait and the sequence
+       against its reference model. The por cell that drives the input is
+       not built yet.
+     - sequencer_rtl (the sequencer_bench row), and the por bench of R16
+       once the por cell exists
    * - R14
      - medium
      - Phase 1 shorts the outputs, so a bench that alternates -FS and +FS

@@ -8,9 +8,9 @@ by a small current-mode booster (the Regulated-High-Swing cascode), so it reache
 one-stage swing at 1.62 V. A SystemVerilog sequencer brings the stage out of power-down in order.
 
 ```
-              phi1 phi2                         pd
-                |    |                          |
-          +-----v----v-----+  bias_en    +------v---------+
+              phi1 phi2                         pd por
+                |    |                          |  |
+          +-----v----v-----+  bias_en    +------v--v------+
           |  clock_driver  |<------------| wake_sequencer |---> ready
           +-------+--------+  boost_en   +----------------+
                   | phases     cmfb_en
@@ -81,6 +81,11 @@ While designing, one bench at one corner is run with
 `signoff sim signoff/ikagain.toml BENCH --corner CORNER`, and `signoff extract signoff/ota_core.toml
 ota_core` checks the layout against the schematic in seconds.
 
+The sequencer's RTL testbench and reset test run in Icarus with `tools/sequencer_rtl.sh`, and
+`tools/sequencer_flow.sh` takes it through the stock OpenROAD flow into build/sequencer_flow. Both are
+benches of the sign-off (sequencer_rtl and sequencer_flow). `make sequencer_cells_check` wakes the
+standard-cell netlist of the sequencer, which the build writes to build/sequencer, in ngspice at tt.
+
 Two longer sweeps are kept out of CI, and their last results are recorded in doc/design_notes.md:
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and
 passive ranges that no corner covers, and `make switch_ron` sweeps every switch's on-resistance at
@@ -88,8 +93,8 @@ ss_cold.
 
 ## Tools
 
-The project needs ngspice, xschem, Icarus Verilog, Magic, KLayout, Python 3 with numpy and pytest,
-the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends
+The project needs ngspice, xschem, Icarus Verilog, Yosys, Magic, KLayout, Python 3 with numpy and
+pytest, the SKY130 kit under `$PDK_ROOT`, the stock OpenROAD flow under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends
 with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands on signoff/pending.
 
@@ -100,10 +105,11 @@ stands on signoff/pending.
 | xschem | leaf-cell schematics, the design source, with the reason for each size and node-voltage tables |
 | spice | ota_core and the whole stage, hand-written SPICE over the leaf cells |
 | layout | the Magic script that draws ota_core |
-| rtl | wake_sequencer |
+| rtl | wake_sequencer, with its testbench and reset test in rtl/tb |
+| flow | configuration and constraints of the sequencer in the stock OpenROAD flow |
 | benches | ngspice decks, one for each bench of the sign-off, and their shared fixtures |
 | ikagain | measurement code for settling, staircase and gain against swing |
 | tests | tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | sign-off configuration, the copy of the specification's limits, and the pending list |
 | doc | design review table, design notes and the layout plot of ota_core |
-| tools | netlist, co-simulation, crossings and layout-plot scripts |
+| tools | netlist, co-simulation, sequencer bench, flow and cell-netlist, crossings and layout-plot scripts |

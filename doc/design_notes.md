@@ -318,3 +318,30 @@ pd low toward Icarus for the first picosecond.
 **Order from a random start state.** A first thermometer chain could drop an enable that was already
 high after the supply ramp. Each step now follows the gated outputs, so the outputs always show an
 ordered prefix that grows by one step a cycle.
+
+## Sequencer power-on reset and flow
+
+**Two asynchronous edges in one flop.** A first draft cleared the enable chain in a process sensitive
+to the edges of both pd and por. Yosys stops on it ("Multiple edge sensitive events found for this
+signal"), and read_slang cannot match the condition to one signal either. The chain now has a single
+clear net, pd or por, and the power-on wait flop takes por alone as its asynchronous set. pd cancels
+the wait synchronously at the next phase-1 edge, which the clock gate passes because the wait keeps
+the clock running.
+
+**por with pd high from time zero left the chain unknown.** The reset test found the chain's flops at x
+for the first quarter cycle after a por pulse when pd had been high from time zero. The clear net was
+already high, so its rise with por was no edge to Icarus, and only the first gated clock edge cleared
+the flops. The co-simulation include therefore keeps pd low toward Icarus for the first picosecond
+as before, and the reset test holds that case to outputs known from the first falling clock edge.
+
+**One por inverter for each flop.** dfflibmap gave each of the 17 flops its own inverter for the
+active-low reset, thirteen inverters of por and five NOR gates of pd and por. tools/sequencer_cells.sh
+shares them with opt_merge, which leaves 59 cells and less leakage in power-down.
+
+**No hold figure in the finish report.** With two corners, the stock flow's report_worst_slack in
+6_finish.rpt prints only the setup side. tools/sequencer_flow.sh reads both slacks from the flow's own
+metrics (6_report.json), which hold the worst over both corners.
+
+**A comparison in an ngspice let.** `<` in a `let` line of the control block is taken as an input
+redirection, so the check deck of the cell netlist first failed with "No such file or directory". The
+deck uses `lt` and `and`.
