@@ -6,7 +6,7 @@ NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim sequencer_cells sequencer_cells_check test stage check signoff switch_ron clean layout layout_png
+.PHONY: all netlists cosim sequencer_cells sequencer_cells_check test stage check signoff switch_ron clean layout layout_png datasheet_plots
 
 all: netlists cosim sequencer_cells layout
 
@@ -73,6 +73,10 @@ build/layout/ota_core.gds: layout/ota_core.tcl
 
 layout_png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=build/layout/ota_core.gds -rd png=doc/ota_core_layout.png
+
+# datasheet plots from the records of the last signoff run of signoff/ikagain.toml, outside CI
+datasheet_plots: layout_png
+	$(PYTHON) tools/datasheet_plots.py --spec build/signoff/ikagain/spec --out doc
 
 clean:
 	rm -rf build

@@ -13,5 +13,10 @@ let ugf_mhz = ugf_hz / 1e6
 let phase_margin_deg = 180 + phase_at_ugf
 let dc_gain_db = gain_db[0]
 print ugf_mhz phase_margin_deg dc_gain_db
+
+* Bode record for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata open_loop.dat gain_db phase_deg
 .endc
 .end
