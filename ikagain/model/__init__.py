@@ -1,0 +1,1 @@
+"""Behavioural model of the switched-capacitor stage, one module for each error."""
