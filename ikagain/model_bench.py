@@ -16,6 +16,7 @@ FIXTURE_LOAD = 2e-12
 ADDED_LOAD = 2e-12
 SLEW_LOAD = 4e-12
 PROBE_FREQUENCY = 1e7
+FIT_UPPER = 4
 OUTPUT_STEP = 1.6
 FULL_SCALE_INPUT = 0.2
 SETTLING_UNTIL = 3255e-9
@@ -119,16 +120,16 @@ def fit(runs, corner):
         raise ValueError(f"unphysical fit: gm {gm:.3g} S, own {own:.3g} F, input {input_capacitance:.3g} F")
     found.update(gm_ms=gm * 1e3, own_pf=own * 1e12, input_pf=input_capacitance * 1e12)
 
-    # second pole and doublets
+    # doublet and higher pole
     dc_gain = 10 ** (runs["open_loop"]["dc_gain_db"] / 20)
     ugf = runs["open_loop"]["ugf_mhz"] * 1e6
-    boosters = [runs["booster_loop"]["n_ugf_mhz"] * 1e6, runs["booster_loop"]["p_ugf_mhz"] * 1e6]
+    booster = math.sqrt(runs["booster_loop"]["n_ugf_mhz"] * runs["booster_loop"]["p_ugf_mhz"]) * 1e6
     frequency, curve_gain = light[:, 0], light[:, 1] + 1j * light[:, 2]
-    second_pole, spreads, rms = doublet.fit_open_loop(
-        frequency, curve_gain, gm / (FIXTURE_LOAD + own), dc_gain, boosters, 2 * ugf)
-    found.update(second_pole_mhz=second_pole / 1e6, n_doublet_mhz=boosters[0] / 1e6,
-                 n_doublet_spread=spreads[0], p_doublet_mhz=boosters[1] / 1e6,
-                 p_doublet_spread=spreads[1], open_loop_fit_rms=rms)
+    pair, second_pole, rms = doublet.fit_open_loop(
+        frequency, curve_gain, gm / (FIXTURE_LOAD + own), dc_gain, booster, FIT_UPPER * ugf)
+    found.update(booster_ugf_mhz=booster / 1e6, doublet_zero_mhz=pair.frequency / 1e6,
+                 doublet_pole_mhz=pair.frequency * (1 + pair.spread) / 1e6, doublet_spread=pair.spread,
+                 second_pole_mhz=second_pole / 1e6, open_loop_fit_rms=rms)
 
     # stage capacitors
     slew = runs["slew"]
@@ -153,11 +154,8 @@ def fit(runs, corner):
                  slew_fall_v_per_us=limit.fall / capacitors.load / 1e6,
                  clock_delay_ns=slew["clock_delay_ns"])
 
-    # the doublets' spread goes as one over the load
-    scale = (FIXTURE_LOAD + own) / capacitors.load
-    doublets = [doublet.Doublet(frequency, spread * scale) for frequency, spread in zip(boosters, spreads)]
     amplifier = loop.Loop(capacitors.beta, capacitors.gain, capacitors.load, limit, second_pole,
-                          doublets, curve)
+                          [pair], curve)
     found["bandwidth_mhz"] = amplifier.bandwidth() / (2 * math.pi) / 1e6
 
     # noise
@@ -215,6 +213,10 @@ def main(argv=None):
         spectrum.write_record(record, outputs, cycles, stage.RATE)
         samples, cycles, _ = spectrum.read_record(record)
         thd, sndr = spectrum.analyse(samples, cycles)
+
+        # the same record without noise, for the distortion alone
+        quiet = stage.Stage(model.loop, model.capacitors, model.clock_delay)
+        distortion, _ = spectrum.analyse(quiet.run(inputs), cycles)
     except (decks.SimulationError, measure.RecordError, measure.NotSettled, spectrum.RecordError,
             ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -228,6 +230,7 @@ def main(argv=None):
     print(f"settle_ns = {settle * 1e9:.2f}")
     print(f"settle_error_pct = {100 * abs(settle - transistor) / transistor:.2f}")
     print(f"thd_dbc = {thd:.2f}")
+    print(f"distortion_dbc = {distortion:.2f}")
     print(f"sndr_db = {sndr:.2f}")
     return 0
 

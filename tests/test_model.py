@@ -147,14 +147,15 @@ def test_doublet_step_matches_the_closed_loop_poles():
     assert np.max(np.abs(output - expected)[time > 50e-9]) < 1e-4
 
 
-def test_fit_finds_known_second_pole_and_spreads():
+@pytest.mark.parametrize("spread", [-0.25, 0.3])
+def test_fit_finds_known_doublet_and_pole(spread):
     frequency = np.logspace(1, 10, 181)
-    truth = [doublet.Doublet(90e6, 0.04), doublet.Doublet(140e6, 0.015)]
-    curve = doublet.open_loop(frequency, 4.6e8 * 2 * math.pi, 7e4, 300e6, truth)
-    pole, spreads, rms = doublet.fit_open_loop(frequency, curve, 4.6e8 * 2 * math.pi, 7e4,
-                                               [90e6, 140e6], 250e6)
-    assert pole == pytest.approx(300e6, rel=1e-3)
-    assert spreads == pytest.approx([0.04, 0.015], abs=1e-4)
+    truth = doublet.Doublet(110e6, spread)
+    curve = doublet.open_loop(frequency, 4.6e8 * 2 * math.pi, 7e4, 480e6, [truth])
+    pair, pole, rms = doublet.fit_open_loop(frequency, curve, 4.6e8 * 2 * math.pi, 7e4, 60e6, 250e6)
+    assert pair.frequency == pytest.approx(110e6, rel=1e-4)
+    assert pair.spread == pytest.approx(spread, abs=1e-4)
+    assert pole == pytest.approx(480e6, rel=1e-4)
     assert rms < 1e-6
 
 
