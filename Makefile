@@ -6,7 +6,7 @@ NETLIST := build/netlist
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test stage check signoff switch_ron clean layout layout_png
+.PHONY: all netlists cosim test stage check signoff switch_ron clean layout layout_png crossings model_long
 
 all: netlists cosim layout
 
@@ -67,3 +67,7 @@ clean:
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# the model over 65,536 samples at every corner, outside CI
+model_long: all
+	PYTHONPATH=$(CURDIR) $(PYTHON) tools/model_long.py

@@ -81,6 +81,12 @@ While designing, one bench at one corner is run with
 `signoff sim signoff/ikagain.toml BENCH --corner CORNER`, and `signoff extract signoff/ota_core.toml
 ota_core` checks the layout against the schematic in seconds.
 
+The stage's behavioural model runs as the bench `model`
+(`signoff sim signoff/ikagain.toml model --corner tt`). It simulates the OTA's own benches and a slew
+deck at that corner, fits its gain against swing, doublet, slew rate and noise to them, and prints the
+settling time, THD and SNDR of a 4,096-sample record next to the transistor settling time of the same
+corner. `make model_long` runs it over 65,536 samples at every corner, one corner after the other.
+
 Two longer sweeps are kept out of CI, and their last results are recorded in doc/design_notes.md:
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and
 passive ranges that no corner covers, and `make switch_ron` sweeps every switch's on-resistance at
@@ -101,9 +107,10 @@ stands on signoff/pending.
 | spice | ota_core and the whole stage, hand-written SPICE over the leaf cells |
 | layout | the Magic script that draws ota_core |
 | rtl | wake_sequencer |
-| benches | ngspice decks, one for each bench of the sign-off, and their shared fixtures |
-| ikagain | measurement code for settling, staircase and gain against swing |
-| tests | tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
+| benches | ngspice decks, one for each bench of the sign-off and the model's slew deck, with their shared fixtures |
+| ikagain | measurement code for settling, staircase, gain against swing and spectra (THD, SNDR), and the runner of the model bench's decks |
+| ikagain/model | the stage's behavioural model, one module for each error (gain against swing, doublet, slewing, noise) and the stage itself |
+| tests | tests of the measurement code and of the model, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | sign-off configuration, the copy of the specification's limits, and the pending list |
 | doc | design review table, design notes and the layout plot of ota_core |
-| tools | netlist, co-simulation, crossings and layout-plot scripts |
+| tools | netlist, co-simulation, crossings, long model run and layout-plot scripts |
