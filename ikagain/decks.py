@@ -10,6 +10,9 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
              "set ngbehavior=hsa"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"\berror\b|failed|singular matrix|timestep too small|aborted", re.I)
+# A gmin stepping that fails hands over to the next method; only the analysis's own end counts.
+STEPPING = re.compile(r"^\s*warning: (dynamic |true )?(gmin|source) stepping failed", re.I)
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+\"?\$ROOT/([^\"\s]+)\"?\s*$", re.IGNORECASE)
 
 
@@ -115,9 +118,7 @@ def run(name, deck, corner, extra=()):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    failures = [line for line in text.splitlines()
-                if re.search(r"\berror\b|failed|singular matrix|timestep too small", line, re.I)
-                and "no error" not in line.lower()]
+    failures = [line for line in text.splitlines() if FAILURE.search(line) and not STEPPING.search(line)]
     if failures:
         raise SimulationError(f"{name}: {failures[0].strip()} (see {log})")
     return Run(name, folder, figures(text))

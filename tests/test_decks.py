@@ -60,6 +60,15 @@ def test_failed_measure_voids_the_run(corner, monkeypatch):
         decks.run("slew", "benches/slew.sp", corner)
 
 
+def test_gmin_stepping_that_hands_over_is_no_failure(corner, monkeypatch):
+    log = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nugf_mhz = 125\n"
+    monkeypatch.setattr(subprocess, "run", fake_ngspice(log))
+    assert decks.run("open_loop", "benches/open_loop.sp", corner)["ugf_mhz"] == 125
+    monkeypatch.setattr(subprocess, "run", fake_ngspice(log + "Error: iteration limit reached\n"))
+    with pytest.raises(decks.SimulationError, match="iteration limit"):
+        decks.run("open_loop", "benches/open_loop.sp", corner)
+
+
 def test_ngspice_exit_code_voids_the_run(corner, monkeypatch):
     monkeypatch.setattr(subprocess, "run", fake_ngspice("ugf_mhz = 125\n", code=1))
     with pytest.raises(decks.SimulationError, match="exited with 1"):
