@@ -318,3 +318,88 @@ pd low toward Icarus for the first picosecond.
 **Order from a random start state.** A first thermometer chain could drop an enable that was already
 high after the supply ramp. Each step now follows the gated outputs, so the outputs always show an
 ordered prefix that grows by one step a cycle.
+
+## Model
+
+The model (ikagain/model) runs the stage one sample at a time. Phase 1 samples the input with its kT/C
+noise and resets the output to zero. On phase 2 the feedback switch closes one clock delay after the
+edge, and the output first jumps by charge sharing with Cf's bottom plate, which still holds the
+input. From there the OTA current charges the load that the output sees through Cf. The current is gm
+times the drive, clipped at the slew limits, and the drive is the top-plate voltage β(G·vin − vout)
+passed through the doublet and the higher pole, less the input that the gain curve needs to hold the
+output. The OTA's noise, shaped by the closed loop, is added to the output held at the end of phase 2.
+Every sample starts from the reset, so the samples of a record run side by side.
+
+Each parameter comes from a deck that the model bench runs at the same corner.
+
+| parameter | deck |
+|---|---|
+| input that holds each output (gain against swing) | gain_swing |
+| gm and the OTA's own output capacitance, from the gain at 10 MHz with 2 pF and with 4 pF per output | open_loop |
+| OTA input capacitance, from the current into xp at 10 MHz | open_loop |
+| doublet and higher pole, fitted to the open-loop curve up to four times its unity-gain frequency from the boosters' unity-gain frequency | open_loop, booster_loop |
+| slew limits, from the slope between −0.4 and +0.4 V differential with 6 pF per output | slew |
+| MIM unit, switch unit on and off, and the delay from phi2 to p2 with the stage's switches on p2 | slew |
+| OTA input noise density over 1 kHz to 100 MHz | noise |
+| transistor settling time for the comparison | settling |
+
+Cs and Cf (12 and 4 units) and the 20 fF bottom-plate load of a unit are read from the stage netlist.
+The top plate sees the OTA input, the top-plate switch (two units off) and its dummy (on). The output
+sees the ADC's 2 pF, the OTA's own capacitance, the feedback switch (five units on), Cf's sampling
+switch and the reset switch (three units off) and Cf's bottom plates.
+
+These figures come from the model bench, `signoff sim signoff/ikagain.toml model --corner C --samples
+0`, with ota_core from its extracted layout and 4,096 samples at 97.17 kHz (199 cycles). The tt run
+was on commit 09c97ac and the ss_hot run on ce527f8, which differ only in how the deck runner reads
+ngspice's warnings.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| transistor settling (ns) | 89.02 | 107.30 |
+| model settling (ns) | 88.93 | 101.63 |
+| difference (%) | 0.11 | 5.29 |
+| THD (dBc) | −91.96 | −92.13 |
+| distortion without noise (dBc) | −118.62 | −105.30 |
+| SNDR (dB) | 64.76 | 64.43 |
+| gm (mS) | 2.692 | 2.454 |
+| beta | 0.2388 | 0.2397 |
+| load per side (pF) | 6.562 | 6.986 |
+| slew rate (V/us, differential) | 50.8 | 49.3 |
+| doublet pole and zero (MHz) | 117 and 160 | 82 and 101 |
+| higher pole (MHz) | 502 | 424 |
+| clock delay (ns) | 0.65 | 0.92 |
+| input-referred noise (uVrms), kT/C and OTA | 82.4 | 85.6 |
+
+THD is read from the same noisy record as SNDR, so at 4,096 samples it is set by the noise in the
+eight harmonic bins. Without noise only the gain curve bends the output, and the model has no switch or
+sampling nonlinearity, so its distortion is a lower bound. The OTA's noise dominates the total: 317
+uVrms at the output at tt against 91 uVrms of kT/C, because the density at 1 MHz is 20.5 nV/rtHz
+(see the input_noise row) and the closed loop passes it up to 15.6 MHz.
+
+We checked each term by removing it from the tt and ss_hot fits with a scratch script (not kept).
+
+| settling (ns) | tt | ss_hot |
+|---|---|---|
+| whole model | 88.93 | 101.63 |
+| without the doublet | 92.29 | 105.25 |
+| without the higher pole | 91.41 | 104.62 |
+| without slewing | 83.84 | 97.79 |
+| without the clock delay | 88.28 | 100.71 |
+| without charge sharing at the feedback switch | 96.31 | 109.63 |
+
+**Doublets at the boosters' own frequency did not fit.** The first fit held one doublet at each
+booster loop's unity-gain frequency (60.4 and 57.8 MHz at tt) and fitted their spreads and one higher
+pole. The two doublets were nearly alike, so the fit traded them against each other (spreads of −0.31
+and +0.06) and still missed the curve by 5% rms. The open-loop curve has its pole-zero pair higher,
+with the pole below the zero (117 and 160 MHz at tt). The fit now takes one doublet with a free
+frequency and spread, starting from the boosters' unity-gain frequency, and misses by 1.5%.
+
+**The OTA slews below half the tail.** The slew deck shows 48.6 V/us differential on 6.86 pF per
+side, which is 167 uA per side and not the 225 uA of half the tail that the slew budget assumes. On
+the stage's 6.56 pF that is 50.8 V/us. The model takes the measured limits, and slewing costs 5.1 ns of
+the tt settling time.
+
+**gmin stepping warnings voided a run.** The first ss_hot run of the model bench stopped on "Dynamic
+gmin stepping failed" in the slew deck, which ngspice prints before it hands over to true gmin
+stepping and completes. The deck runner now passes that warning and still fails on errors, failed
+measures, "timestep too small" and aborted analyses.
