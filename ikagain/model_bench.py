@@ -154,7 +154,7 @@ def fit(runs, corner):
                  slew_fall_v_per_us=limit.fall / capacitors.load / 1e6,
                  clock_delay_ns=slew["clock_delay_ns"])
 
-    amplifier = loop.Loop(capacitors.beta, capacitors.gain, capacitors.load, limit, second_pole,
+    amplifier = loop.Loop(capacitors.beta, capacitors.load, limit, second_pole,
                           [pair], curve)
     found["bandwidth_mhz"] = amplifier.bandwidth() / (2 * math.pi) / 1e6
 

@@ -14,7 +14,7 @@ FAR = 1e13
 
 
 def single_pole(rise=1.0, fall=1.0, second_pole=FAR, doublets=(), curve=None):
-    return loop.Loop(BETA, 4.0, LOAD, slewing.CurrentLimit(GM, rise, fall), second_pole / (2 * math.pi),
+    return loop.Loop(BETA, LOAD, slewing.CurrentLimit(GM, rise, fall), second_pole / (2 * math.pi),
                      doublets, curve)
 
 
@@ -67,7 +67,7 @@ def test_stage_settling_counts_clock_delay_and_charge_sharing():
     # with no parasitics, Cf's bottom plate at 0.2 V meets the output at -0.8 V
     caps = stage.Capacitors(sampling=12e-12, feedback=4e-12, parasitic=0.0, adc=2e-12, own=0.0, extra=0.0)
     assert caps.beta == pytest.approx(0.25) and caps.gain == pytest.approx(4.0)
-    amplifier = loop.Loop(caps.beta, caps.gain, caps.load, slewing.CurrentLimit(GM, 1.0, 1.0), FAR, [])
+    amplifier = loop.Loop(caps.beta, caps.load, slewing.CurrentLimit(GM, 1.0, 1.0), FAR, [])
     model = stage.Stage(amplifier, caps, clock_delay=2e-9, step=STEP)
     released = model.released(np.array([-0.8]), np.array([0.2]))[0]
     assert released == pytest.approx(2 * -0.8 / 5)
@@ -92,7 +92,7 @@ def test_known_cubic_gives_known_third_harmonic():
     vout = np.linspace(-1.0, 1.0, 2001)
     curve = gain.GainCurve(vout, c1 * vout + c3 * vout ** 3)
     caps = stage.Capacitors(sampling=12e-12, feedback=4e-12, parasitic=0.0, adc=2e-12, own=0.0, extra=0.0)
-    amplifier = loop.Loop(caps.beta, caps.gain, caps.load, slewing.CurrentLimit(GM, 1.0, 1.0), FAR, [], curve)
+    amplifier = loop.Loop(caps.beta, caps.load, slewing.CurrentLimit(GM, 1.0, 1.0), FAR, [], curve)
     model = stage.Stage(amplifier, caps, clock_delay=0.0, step=0.1e-9)
     cycles, count = 199, 4096
     outputs = model.run(stage.sine_input(count, cycles, 0.2))
@@ -181,7 +181,7 @@ def test_noise_density_must_be_positive():
 @pytest.mark.parametrize("sampling, ota", [(20e-6, 100e-6), (100e-6, 20e-6)])
 def test_sndr_of_sampled_and_ota_noise(sampling, ota):
     caps = stage.Capacitors(sampling=12e-12, feedback=4e-12, parasitic=0.0, adc=2e-12, own=0.0, extra=0.0)
-    amplifier = loop.Loop(caps.beta, caps.gain, caps.load, slewing.CurrentLimit(GM, 1.0, 1.0), FAR, [])
+    amplifier = loop.Loop(caps.beta, caps.load, slewing.CurrentLimit(GM, 1.0, 1.0), FAR, [])
     model = stage.Stage(amplifier, caps, clock_delay=0.0, sampling_noise=sampling, ota_noise=ota, step=0.1e-9)
     outputs = model.run(stage.sine_input(4096, 199, 0.2), seed=3)
     _, sndr = spectrum.analyse(outputs, 199)

@@ -6,14 +6,14 @@ class Loop:
     """Closed loop of the stage on phase 2, every quantity differential.
 
     The top plate holds the charge sampled on phase 1, so the OTA input is
-    beta (v - G vin). The output group (load, and Cf's bottom plate) takes the
+    beta (v - G vin), and the ideal output G vin is the target. The output group (load, and Cf's bottom plate) takes the
     OTA current, so dv/dt = i / load, where load is the per-side load seen
     through Cf. The OTA's drive passes its second pole and its doublets before
     the transconductor, less the static error that holds the output.
     """
 
-    def __init__(self, beta, gain, load, limit, second_pole, doublets=(), curve=None):
-        self.beta, self.gain, self.load = beta, gain, load
+    def __init__(self, beta, load, limit, second_pole, doublets=(), curve=None):
+        self.beta, self.load = beta, load
         self.limit, self.curve = limit, curve
         self.second_pole = 2 * np.pi * second_pole
         self.doublets = list(doublets)

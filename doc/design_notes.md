@@ -370,8 +370,19 @@ ngspice's warnings.
 | clock delay (ns) | 0.65 | 0.92 |
 | input-referred noise (uVrms), kT/C and OTA | 82.4 | 85.6 |
 
-THD is read from the same noisy record as SNDR, so at 4,096 samples it is set by the noise in the
-eight harmonic bins. Without noise only the gain curve bends the output, and the model has no switch or
+`make model_long` ran the same bench over 65,536 samples (3,271 cycles, 99.82 kHz) at every corner,
+one corner after the other, on commit ce527f8 with ota_core from its extracted layout. Its table
+follows. Every figure in it but the transistor settling time comes from the model.
+
+| corner | transistor settling (ns) | model settling (ns) | difference (%) | THD (dBc) | distortion without noise (dBc) | SNDR (dB) | input noise (uVrms) | gm (mS) | beta | load (pF) | slew rate (V/us) | doublet pole and zero (MHz) | lowest gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 89.02 | 88.93 | 0.11 | −99.46 | −118.6 | 64.68 | 82.4 | 2.692 | 0.2388 | 6.562 | 50.8 | 117 and 160 | 94.65 |
+| ss_cold | 89.38 | 77.68 | 13.09 | −100.56 | −115.3 | 66.07 | 70.2 | 3.173 | 0.2416 | 6.766 | 59.3 | 109 and 124 | 93.19 |
+| ss_hot | 107.30 | 101.63 | 5.29 | −97.56 | −105.3 | 64.34 | 85.6 | 2.454 | 0.2397 | 6.986 | 49.3 | 82 and 101 | 87.06 |
+| ff_hot | 93.48 | 92.42 | 1.14 | −98.46 | −120.1 | 63.57 | 93.6 | 2.414 | 0.2362 | 6.181 | 54.8 | 130 and 208 | 94.09 |
+
+THD is read from the same noisy record as SNDR, so it is set by the noise in the eight harmonic bins
+(−92 dBc at 4,096 samples, −97.6 to −100.6 dBc at 65,536). Without noise only the gain curve bends the output, and the model has no switch or
 sampling nonlinearity, so its distortion is a lower bound. The OTA's noise dominates the total: 317
 uVrms at the output at tt against 91 uVrms of kT/C, because the density at 1 MHz is 20.5 nV/rtHz
 (see the input_noise row) and the closed loop passes it up to 15.6 MHz.
@@ -403,3 +414,12 @@ the tt settling time.
 gmin stepping failed" in the slew deck, which ngspice prints before it hands over to true gmin
 stepping and completes. The deck runner now passes that warning and still fails on errors, failed
 measures, "timestep too small" and aborted analyses.
+
+**Slower tails at the ss corners (open).** At tt and ff_hot the transistor's and the model's errors
+agree within 10% from 40 ns on. At ss_cold the transistor's error falls as one clean exponential with
+a time constant of 9.7 ns from 50 to 90 ns, against 8.3 ns in the model, and at ss_hot 11.9 ns against
+11.0 ns, which is most of the 13.1% and 5.3% differences. A clean, slower exponential points to a
+lower β·gm/C in the stage than in the OTA benches, not to a doublet or a pole in the feedback path.
+It is not the gain at the swing edge: a scratch open_loop run at ss_cold with the output held at
++0.8 V gave gm/C only 1.2% below the mid-swing value (0.6% at tt). The cause is not found yet, so
+the model is 13% fast at ss_cold.
