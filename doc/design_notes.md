@@ -372,7 +372,9 @@ ngspice's warnings.
 
 `make model_long` ran the same bench over 65,536 samples (3,271 cycles, 99.82 kHz) at every corner,
 one corner after the other, on commit ce527f8 with ota_core from its extracted layout. Its table
-follows. Every figure in it but the transistor settling time comes from the model.
+follows. Model settling, THD, distortion, SNDR and input noise come from the model, the other
+columns but the transistor settling time are its parameters as fitted to the decks, and the transistor
+settling time comes from the settling deck.
 
 | corner | transistor settling (ns) | model settling (ns) | difference (%) | THD (dBc) | distortion without noise (dBc) | SNDR (dB) | input noise (uVrms) | gm (mS) | beta | load (pF) | slew rate (V/us) | doublet pole and zero (MHz) | lowest gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
