@@ -345,3 +345,110 @@ metrics (6_report.json), which hold the worst over both corners.
 **A comparison in an ngspice let.** `<` in a `let` line of the control block is taken as an input
 redirection, so the check deck of the cell netlist first failed with "No such file or directory". The
 deck uses `lt` and `and`.
+
+## Model
+
+The model (ikagain/model) runs the stage one sample at a time. Phase 1 samples the input with its kT/C
+noise and resets the output to zero. On phase 2 the feedback switch closes one clock delay after the
+edge, and the output first jumps by charge sharing with Cf's bottom plate, which still holds the
+input. From there the OTA current charges the load that the output sees through Cf. The current is gm
+times the drive, clipped at the slew limits, and the drive is the top-plate voltage β(G·vin − vout)
+passed through the doublet and the higher pole, less the input that the gain curve needs to hold the
+output. The OTA's noise, shaped by the closed loop, is added to the output held at the end of phase 2.
+Every sample starts from the reset, so the samples of a record run side by side.
+
+Each parameter comes from a deck that the model bench runs at the same corner.
+
+| parameter | deck |
+|---|---|
+| input that holds each output (gain against swing) | gain_swing |
+| gm and the OTA's own output capacitance, from the gain at 10 MHz with 2 pF and with 4 pF per output | open_loop |
+| OTA input capacitance, from the current into xp at 10 MHz | open_loop |
+| doublet and higher pole, fitted to the open-loop curve up to four times its unity-gain frequency from the boosters' unity-gain frequency | open_loop, booster_loop |
+| slew limits, from the slope between −0.4 and +0.4 V differential with 6 pF per output | slew |
+| MIM unit, switch unit on and off, and the delay from phi2 to p2 with the stage's switches on p2 | slew |
+| OTA input noise density over 1 kHz to 100 MHz | noise |
+| transistor settling time for the comparison | settling |
+
+Cs and Cf (12 and 4 units) and the 20 fF bottom-plate load of a unit are read from the stage netlist.
+The top plate sees the OTA input, the top-plate switch (two units off) and its dummy (on). The output
+sees the ADC's 2 pF, the OTA's own capacitance, the feedback switch (five units on), Cf's sampling
+switch and the reset switch (three units off) and Cf's bottom plates.
+
+These figures come from the model bench, `signoff sim signoff/ikagain.toml model --corner C --samples
+0`, with ota_core from its extracted layout and 4,096 samples at 97.17 kHz (199 cycles). The tt run
+was on commit 09c97ac and the ss_hot run on ce527f8, which differ only in how the deck runner reads
+ngspice's warnings.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| transistor settling (ns) | 89.02 | 107.30 |
+| model settling (ns) | 88.93 | 101.63 |
+| difference (%) | 0.11 | 5.29 |
+| THD (dBc) | −91.96 | −92.13 |
+| distortion without noise (dBc) | −118.62 | −105.30 |
+| SNDR (dB) | 64.76 | 64.43 |
+| gm (mS) | 2.692 | 2.454 |
+| beta | 0.2388 | 0.2397 |
+| load per side (pF) | 6.562 | 6.986 |
+| slew rate (V/us, differential) | 50.8 | 49.3 |
+| doublet pole and zero (MHz) | 117 and 160 | 82 and 101 |
+| higher pole (MHz) | 502 | 424 |
+| clock delay (ns) | 0.65 | 0.92 |
+| input-referred noise (uVrms), kT/C and OTA | 82.4 | 85.6 |
+
+`make model_long` ran the same bench over 65,536 samples (3,271 cycles, 99.82 kHz) at every corner,
+one corner after the other, on commit ce527f8 with ota_core from its extracted layout. Its table
+follows. Model settling, THD, distortion, SNDR and input noise come from the model, the other
+columns but the transistor settling time are its parameters as fitted to the decks, and the transistor
+settling time comes from the settling deck.
+
+| corner | transistor settling (ns) | model settling (ns) | difference (%) | THD (dBc) | distortion without noise (dBc) | SNDR (dB) | input noise (uVrms) | gm (mS) | beta | load (pF) | slew rate (V/us) | doublet pole and zero (MHz) | lowest gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 89.02 | 88.93 | 0.11 | −99.46 | −118.6 | 64.68 | 82.4 | 2.692 | 0.2388 | 6.562 | 50.8 | 117 and 160 | 94.65 |
+| ss_cold | 89.38 | 77.68 | 13.09 | −100.56 | −115.3 | 66.07 | 70.2 | 3.173 | 0.2416 | 6.766 | 59.3 | 109 and 124 | 93.19 |
+| ss_hot | 107.30 | 101.63 | 5.29 | −97.56 | −105.3 | 64.34 | 85.6 | 2.454 | 0.2397 | 6.986 | 49.3 | 82 and 101 | 87.06 |
+| ff_hot | 93.48 | 92.42 | 1.14 | −98.46 | −120.1 | 63.57 | 93.6 | 2.414 | 0.2362 | 6.181 | 54.8 | 130 and 208 | 94.09 |
+
+THD is read from the same noisy record as SNDR, so it is set by the noise in the eight harmonic bins
+(−92 dBc at 4,096 samples, −97.6 to −100.6 dBc at 65,536). Without noise only the gain curve bends the output, and the model has no switch or
+sampling nonlinearity, so its distortion is a lower bound. The OTA's noise dominates the total: 317
+uVrms at the output at tt against 91 uVrms of kT/C, because the density at 1 MHz is 20.5 nV/rtHz
+(see the input_noise row) and the closed loop passes it up to 15.6 MHz.
+
+We checked each term by removing it from the tt and ss_hot fits with a scratch script (not kept).
+
+| settling (ns) | tt | ss_hot |
+|---|---|---|
+| whole model | 88.93 | 101.63 |
+| without the doublet | 92.29 | 105.25 |
+| without the higher pole | 91.41 | 104.62 |
+| without slewing | 83.84 | 97.79 |
+| without the clock delay | 88.28 | 100.71 |
+| without charge sharing at the feedback switch | 96.31 | 109.63 |
+
+**Doublets at the boosters' own frequency did not fit.** The first fit held one doublet at each
+booster loop's unity-gain frequency (60.4 and 57.8 MHz at tt) and fitted their spreads and one higher
+pole. The two doublets were nearly alike, so the fit traded them against each other (spreads of −0.31
+and +0.06) and still missed the curve by 5% rms. The open-loop curve has its pole-zero pair higher,
+with the pole below the zero (117 and 160 MHz at tt). The fit now takes one doublet with a free
+frequency and spread, starting from the boosters' unity-gain frequency, and misses by 1.5%.
+
+**The OTA slews below half the tail.** The slew deck shows 48.6 V/us differential on 6.86 pF per
+side, which is 167 uA per side and not the 225 uA of half the tail that the slew budget assumes. On
+the stage's 6.56 pF that is 50.8 V/us. The model takes the measured limits, and slewing costs 5.1 ns of
+the tt settling time.
+
+**gmin stepping warnings voided a run.** The first ss_hot run of the model bench stopped on "Dynamic
+gmin stepping failed" in the slew deck, which ngspice prints before it hands over to true gmin
+stepping and completes. The deck runner now passes that warning and still fails on errors, failed
+measures, "timestep too small" and aborted analyses.
+
+**Slower tails at the ss corners (open).** At tt and ff_hot the transistor's and the model's errors
+agree within 10% from 40 ns on. At ss_cold the transistor's error falls as one clean exponential with
+a time constant of 9.7 ns from 50 to 90 ns, against 8.3 ns in the model, and at ss_hot 11.9 ns against
+11.0 ns, which is most of the 13.1% and 5.3% differences. A clean, slower exponential points to a
+lower β·gm/C in the stage than in the OTA benches, not to a doublet or a pole in the feedback path.
+It is not the gain at the swing edge: a scratch open_loop run at ss_cold with the output held at
++0.8 V gave gm/C only 1.2% below the mid-swing value (0.6% at tt). The cause is not found yet, so
+the model is 13% fast at ss_cold.
