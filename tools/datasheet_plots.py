@@ -11,10 +11,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from ikagain import measure  # noqa: E402
+from ikagain import measure, spectrum  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SETTLING_UNTIL = 3255e-9
+FULL_SCALE_OUTPUT = 1.6
 
 
 def figure_values(spec, row):
@@ -117,16 +118,20 @@ def bode(spec, out, source):
 
 
 # Model's output spectrum
-def spectrum(spec, out):
-    names = ["frequency", "magnitude_dbfs"]
-    frequency, column = measure.read_record(spec / "model" / "tt" / "model_spectrum.dat", names)
+def model_spectrum(spec, out):
+    samples, cycles, rate = spectrum.read_record(spec / "model" / "tt" / "model_record.txt")
+    power = spectrum.check_coherent(samples, cycles)
+    full_scale = (FULL_SCALE_OUTPUT / 2) ** 2 / 2
+    frequency = np.arange(power.size) * rate / samples.size
+    level = 10 * np.log10(np.maximum(power[1:], 1e-30) / full_scale)
     values = figure_values(spec, "thd")
     figure, (axis,) = small_figure()
-    axis.plot(frequency / 1e3, column["magnitude_dbfs"], color="tab:blue", linewidth=0.7)
+    axis.plot(frequency[1:] / 1e3, level, color="tab:blue", linewidth=0.6)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("output (dBFS)")
-    axis.set_title(f"Model output spectrum at tt, THD {values['tt']:.1f} dBc")
-    axis.set_xlim(0, frequency[-1] / 1e3)
+    axis.set_title(f"Model output at tt, {samples.size} samples, THD {values['tt']:.1f} dBc")
+    axis.set_xlim(0, rate / 2e3)
+    axis.set_ylim(-140, 5)
     axis.grid(True, linewidth=0.3)
     save(figure, out / "model_spectrum.png")
 
@@ -143,8 +148,8 @@ def main(argv=None):
         settling(spec, out, args.source)
         gain_swing(spec, out, args.source)
         bode(spec, out, args.source)
-        spectrum(spec, out)
-    except (measure.RecordError, measure.NotSettled, OSError) as error:
+        model_spectrum(spec, out)
+    except (measure.RecordError, measure.NotSettled, spectrum.RecordError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0
