@@ -452,3 +452,32 @@ lower β·gm/C in the stage than in the OTA benches, not to a doublet or a pole 
 It is not the gain at the swing edge: a scratch open_loop run at ss_cold with the output held at
 +0.8 V gave gm/C only 1.2% below the mid-swing value (0.6% at tt). The cause is not found yet, so
 the model is 13% fast at ss_cold.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy of the project. It must
+make its row fail at one corner at least.
+
+| patch | slip | caught by |
+|---|---|---|
+| source_replica_lvt | the vcgp source replica drawn as an lvt PMOS | dc_gain (ikagain) |
+| input_finger_swapped | one input-pair finger wired to the other side in the layout | dc_gain (ota_core) |
+| booster_mirror_triode_wide | the triode device that sets the voltage across booster_n's mirror drawn 10 um wide instead of 1 um | dc_gain (ikagain) |
+| enable_order_swapped | boost_en and cmfb_en gated in the wrong order in the sequencer | sequencer_bench |
+
+**A model fault that settling did not catch.** The fault that moves a figure of the model was first
+meant to be a booster band-limiting capacitor drawn ten times too large, which slows the doublet. The
+drawn core has no room for it: a 76 x 76 um booster_n capacitor or a 44 x 44 um booster_p capacitor
+overlaps its neighbours, and the extracted core no longer matched the schematic. booster_p drawn with
+booster_n's 24 x 24 um capacitor is clean, and its loop fell to 32.2 MHz at ss_hot, but settling moved
+only from 107.3 to 108.3 ns there. Two bias slips left settling at ss_hot unmoved too (107.3 ns with the
+vcmi replica's input device at a tenth of its width, 108.4 ns with its tail copy ten times wide). The
+doublet and the bias of the input pair have more margin than those slips take away. These were
+scratch runs of `signoff sim ... settling --corner ss_hot`, not kept.
+
+The fault that was kept draws booster_n's mirror triode device (MMNT) 10 um wide, the width of the
+mirror-density device beside it. In scratch runs of gain_swing it gave 71.41 dB at ss_hot and
+80.89 dB at tt. The model bench at tt on the patched copy (`signoff sim signoff/ikagain.toml model
+--corner tt --samples 0`, commit b451a4b's model) fitted a doublet pole of 49.1 MHz below its zero of
+78.7 MHz, and gave a settling time of 79.34 ns against the transistors' 91.09 ns (12.9%), a distortion
+without noise of -103.35 dBc against -118.62 dBc without the fault, and a THD of -91.69 dBc.
