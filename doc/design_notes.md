@@ -461,7 +461,7 @@ make its row fail at one corner at least.
 | patch | slip | caught by |
 |---|---|---|
 | source_replica_lvt | the vcgp source replica drawn as an lvt PMOS | dc_gain (ikagain) |
-| input_finger_swapped | one input-pair finger wired to the other side in the layout | dc_gain (ota_core) |
+| input_finger_swapped | one drain contact of the input pair wired to the other side's folding node in the layout | LVS (ota_core) |
 | booster_mirror_triode_wide | the triode device that sets the voltage across booster_n's mirror drawn 10 um wide instead of 1 um | dc_gain (ikagain) |
 | enable_order_swapped | boost_en and cmfb_en gated in the wrong order in the sequencer | sequencer_bench |
 
