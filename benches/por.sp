@@ -1,0 +1,85 @@
+por: power-on reset and the co-simulated sequencer on a supply ramp from 0
+.include $ROOT/build/cosim/wake_sequencer_model.spice
+
+* Supply
+* {ramp} comes from the rows (1 us and 1 ms). Icarus runs one co-simulated sequencer per process, so each
+* ramp is its own run. The supply rises from 0 to 1.62 V, the bottom of the range, and holds there.
+vsupply vdd 0 pwl(0 0 {ramp} 1.62)
+xpor por vdd 0 por
+.csparam ramp_s = {ramp}
+
+* Copy for the current
+* A second por alone ramps to the corner's supply in 1 us.
+vleak vdd_leak 0 pwl(0 0 1u {vdd})
+xpor_leak por_leak vdd_leak 0 por
+
+* Clock, pd low
+* phi1 runs at 2 MHz, and its high level follows the ramping supply.
+vphase phase 0 pulse(0 1 5n 1n 1n 238n 500n)
+bphi1 phi1 0 v = v(phase) * v(vdd)
+vpd pd 0 0
+
+* Input bridges
+* The sequencer_cosim include compares with a fixed vdd/2, which is wrong on a ramping supply. Here each
+* input is divided by the supply first, and the bridge compares the ratio with one half. Below 50 mV of
+* supply every input reads low.
+bphi1_ratio phi1_ratio 0 v = v(phi1) / max(v(vdd), 0.05)
+bpd_ratio pd_ratio 0 v = v(pd) / max(v(vdd), 0.05)
+bpor_ratio por_ratio 0 v = v(por) / max(v(vdd), 0.05)
+abridge_in [phi1_ratio pd_ratio por_ratio] [phi1_d pd_d por_d] sequencer_in
+.model sequencer_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
+
+* Sequencer
+asequencer [phi1_d pd_d por_d] [bias_d boost_d cmfb_d ready_d] wake_sequencer_rtl
+
+* Output bridge
+* ready as a ratio of the supply, with an unknown level read as low
+abridge_out [ready_d] [ready_ratio] sequencer_out
+.model sequencer_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=100p t_fall=100p
+
+.save v(vdd) v(por) v(ready_ratio) v(por_leak) i(vleak)
+.control
+set num_threads=1
+
+* A release at 1.5 V on the 1 ms ramp, the 2,048-cycle wait and the wake-up end by ramp + 1.03 ms.
+let stop_s = ramp_s + 1.15e-3
+let half_s = stop_s / 2
+let end_s = stop_s - 1e-6
+let step_limit_s = 200e-9
+tran 10n $&stop_s 0 $&step_limit_s
+
+* Release, the supply where por falls below half of it
+let por_low = v(por) - v(vdd) / 2
+meas tran release_at when por_low=0 fall=last
+meas tran release_v find v(vdd) at=release_at
+
+* Supply where ready first rises
+meas tran ready_at when v(ready_ratio)=0.5 rise=1
+meas tran ready_v find v(vdd) at=ready_at
+
+* Current of the second por once released, at the corner's supply
+meas tran leak_release_at when v(por_leak)=0.5 fall=last
+meas tran leak_a avg i(vleak) from=$&half_s to=$&end_s
+meas tran leak_por_end find v(por_leak) at=$&end_s
+
+* Checks before printing
+let ok = 1
+if release_at < 0.1 * ramp_s or release_at > ramp_s
+  echo "por: no release during the ramp"
+  let ok = 0
+end
+if ready_at < release_at
+  echo "por: ready before the power-on release"
+  let ok = 0
+end
+if leak_release_at > 1e-6 or leak_por_end > 0.1
+  echo "por: the second por is not released"
+  let ok = 0
+end
+if ok = 0
+  quit 1
+end
+let por_na = -leak_a * 1e9
+print release_v ready_v por_na
+.endc
+.end
