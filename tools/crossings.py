@@ -20,7 +20,14 @@ CROSSINGS = [
      "case": "sf devices at 1.62 V and 85 C"},
     {"name": "fs_low_supply", "process": "fs", "vdd": 1.62, "temp": 85,
      "case": "fs devices at 1.62 V and 85 C"},
+    {"name": "sf_cold", "process": "sf", "vdd": 1.62, "temp": -40, "benches": ["por"],
+     "case": "sf devices at 1.62 V and -40 C"},
+    {"name": "fs_cold", "process": "fs", "vdd": 1.62, "temp": -40, "benches": ["por"],
+     "case": "fs devices at 1.62 V and -40 C"},
 ]
+
+# Keys of a crossing that are not corner settings
+NOT_CORNER = ("case", "benches")
 
 # block, and the bench that stands for it
 BENCHES = [
@@ -30,6 +37,7 @@ BENCHES = [
     ("bias_hs", "startup"),
     ("cmfb_sc", "cm_loop"),
     ("tgate, clock_driver and the stage", "settling"),
+    ("por", "por"),
 ]
 
 
@@ -38,23 +46,30 @@ def write_config(folder):
     lines = ['include = "signoff/ikagain.toml"', ""]
     for corner in CROSSINGS:
         lines.append("[[corner]]")
-        lines += [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items() if key != "case"]
+        lines += [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items() if key not in NOT_CORNER]
         lines.append("")
     path = folder / "crossings.toml"
     path.write_text("\n".join(lines))
     return path
 
 
+def crossings_of(bench):
+    """The crossings that a bench runs at; a threshold detector also runs at the cold skewed corners."""
+    return [corner for corner in CROSSINGS if bench in corner.get("benches", [bench])]
+
+
 def rows_of(bench):
-    """Binding single-run rows of the specification that a bench's figures answer."""
-    limits = tomllib.loads(pathlib.Path("signoff/ikagain.limits.toml").read_text())
-    return [row for row in limits["spec"]
+    """Binding single-run rows that a bench's figures answer: the specification's, then the project's own."""
+    rows = []
+    for path in ("signoff/ikagain.limits.toml", "signoff/ikagain.toml"):
+        rows += tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])
+    return [row for row in rows
             if row["figure"].split(".")[0] == bench and not row.get("stretch") and not row.get("samples")
             and not row.get("corners")]
 
 
 def run_bench(config, bench, folder, cores):
-    corners = ",".join(corner["name"] for corner in CROSSINGS)
+    corners = ",".join(corner["name"] for corner in crossings_of(bench))
     out = folder / bench
     command = ["signoff", "sim", str(config), bench, "--corner", corners, "--samples", "0",
                "-j", str(cores), "--out", str(out)]
@@ -65,15 +80,16 @@ def run_bench(config, bench, folder, cores):
     if table.exists():
         with open(table) as handle:
             for record in csv.DictReader(handle):
-                values[(record["row"], record["where"].split()[0])] = float(record["value"])
+                values.setdefault((record["row"], record["where"].split()[0]), []).append(float(record["value"]))
     return values
 
 
-def verdict(row, value):
-    if value is None:
+def verdict(row, values):
+    """A row with an at key has several values at one crossing, and each of them must hold."""
+    if not values:
         return "not measured"
     low, high = row.get("min"), row.get("max")
-    met = (low is None or value >= low) and (high is None or value <= high)
+    met = all((low is None or value >= low) and (high is None or value <= high) for value in values)
     return "met" if met else "missed"
 
 
@@ -98,13 +114,13 @@ def main(argv=None):
             print(f"crossings: no single-run row of the specification reads bench {bench}", file=sys.stderr)
             return 1
         values = run_bench(config, bench, folder, args.cores)
-        for corner in CROSSINGS:
+        for corner in crossings_of(bench):
             for row in rows:
-                value = values.get((row["name"], corner["name"]))
-                word = verdict(row, value)
+                found = values.get((row["name"], corner["name"]), [])
+                word = verdict(row, found)
                 failures += word != "met"
                 limit = " ".join(f"{sign} {row[key]:g}" for key, sign in (("min", ">="), ("max", "<=")) if key in row)
-                shown = "" if value is None else f"{value:.4g}"
+                shown = " to ".join(f"{value:.4g}" for value in sorted({min(found), max(found)})) if found else ""
                 lines.append(f"| {block} | {bench} | {corner['case']} | {row['figure']} | {shown} "
                              f"| {limit} {row.get('unit', '')} | {word} |")
         print(f"crossings: {bench} done, log in {folder / (bench + '.log')}", file=sys.stderr)
