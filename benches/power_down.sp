@@ -1,6 +1,20 @@
 power_down: supply current in power-down with the clocks running
 .include $ROOT/spice/ikagain.sp
 .include $ROOT/benches/include/stage_fixture.inc
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/sequencer/wake_sequencer_cells.spice
+
+* Sequencer and power-on reset on the metered supply
+* The sequencer's standard cells are held by pd with phi1 running, and their por input comes from the por
+* cell, released at the operating point. The enables of the stage still come from the sources below, so
+* the sequencer's outputs drive only small loads.
+vpd pd 0 {vdd}
+xpor por vdd_dut 0 por
+xsequencer phi1 pd por sequencer_bias sequencer_boost sequencer_cmfb sequencer_ready vdd_dut 0 wake_sequencer_cells
+cload_bias sequencer_bias 0 20f
+cload_boost sequencer_boost 0 20f
+cload_cmfb sequencer_cmfb 0 20f
+cload_ready sequencer_ready 0 20f
 
 * Enables
 * The stage runs for 1 us, then pd clears every enable at once, as the sequencer does.
@@ -14,7 +28,7 @@ vphi2 phi2_source 0 pulse(0 {vdd} 255n 1n 1n 238n 500n)
 vin_p vin_p 0 {vdd/2}
 vin_n vin_n 0 {vdd/2}
 
-.save i(vdd_pin) i(vref_pin) v(iref_dut)
+.save i(vdd_pin) i(vref_pin) v(iref_dut) v(por)
 .control
 set num_threads=1
 tran 1n 6000n 0 2n
@@ -23,6 +37,11 @@ tran 1n 6000n 0 2n
 meas tran supply_a avg i(vdd_pin) from=4000n to=6000n
 meas tran reference_a avg i(vref_pin) from=4000n to=6000n
 meas tran iref_v find v(iref_dut) at=6000n
+meas tran por_v max v(por) from=4000n to=6000n
+if por_v gt 0.1
+  echo "power_down: por is not released"
+  quit 1
+end
 let supply_ua = (supply_a + reference_a) * 1e6
 let reference_ua = reference_a * 1e6
 print supply_ua reference_ua iref_v
