@@ -64,19 +64,19 @@ meas tran leak_por_end find v(por_leak) at=$&end_s
 
 * Checks before printing
 let ok = 1
-if release_at < 0.1 * ramp_s or release_at > ramp_s
+if release_at lt 0.1 * ramp_s or release_at gt ramp_s
   echo "por: no release during the ramp"
   let ok = 0
 end
-if ready_at < release_at
+if ready_at lt release_at
   echo "por: ready before the power-on release"
   let ok = 0
 end
-if leak_release_at > 1e-6 or leak_por_end > 0.1
+if leak_release_at gt 1e-6 or leak_por_end gt 0.1
   echo "por: the second por is not released"
   let ok = 0
 end
-if ok = 0
+if ok eq 0
   quit 1
 end
 let por_na = -leak_a * 1e9
