@@ -17,8 +17,9 @@ vin_n vin_n 0 {vdd/2-0.1}
 vpd pd 0 pwl(0 {vdd} 2123.4n {vdd} 2124.4n 0)
 
 * Sequencer, one for both copies
-* por is held low until the power-on reset cell is part of the harness.
-vpor por 0 0
+* With vdd at DC the por is released at the operating point. The start pulse in sequencer_cosim gives
+* Icarus its defined start.
+xpor por vdd 0 por
 xsequencer phi1 pd por bias_en boost_en cmfb_en ready vdd 0 sequencer_cosim
 
 * Two copies of the stage
