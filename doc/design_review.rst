@@ -124,10 +124,9 @@ simulations. No requirement of the specification was eased.
        as pd does and starts a wait of 2,048 phase-1 edges before the
        synchroniser. The testbench deposits every start state of the 17
        flops with pd low, pulses por and checks the wait and the sequence
-       against its reference model. The por cell that drives the input is
-       not built yet.
+       against its reference model. The por cell drives the input, and
+       holds the sequencer cleared while vdd ramps with pd low.
      - sequencer_rtl (the sequencer_bench row), and the por bench of R16
-       once the por cell exists
    * - R14
      - medium
      - Phase 1 shorts the outputs, so a bench that alternates -FS and +FS
@@ -155,9 +154,12 @@ simulations. No requirement of the specification was eased.
        wakes there.
      - The power-on release may lie anywhere from 1.1 to 1.5 V over every
        corner and crossing. The sequencer's wait after a power-on release
-       (R17) covers the rest of the ramp.
-     - por bench with 1 us and 1 ms ramps at every corner (the power-on
-       reset is not built yet and stands on the pending list)
+       (R17) covers the rest of the ramp. The por compares a standard
+       NMOS and an lvt NMOS on two taps of a divider, so its release follows
+       the threshold step between the two types, which moves far less over
+       the corners than either threshold.
+     - por bench with 1 us and 1 ms ramps at every corner (the
+       power_on_release row), and the same bench at the crossings
    * - R17
      - high
      - On a 1 ms ramp to 1.62 V a release at 1.40 V comes at 0.86 ms, and
@@ -166,8 +168,8 @@ simulations. No requirement of the specification was eased.
      - After a power-on release, and only then, the sequencer waits 2,048
        phase-1 cycles before its synchroniser starts. A wake-up from pd is
        not delayed.
-     - sequencer self-checking bench and por bench on a 1 ms ramp (neither
-       built yet, both on the pending list)
+     - sequencer self-checking bench, and the por bench on a 1 ms ramp
+       (the power_on_ready row)
    * - R18
      - medium
      - The headroom fix needs about 2.8 times the sink and cascode widths,

@@ -300,6 +300,23 @@ since signoff can hold a corner at another supply. The earlier run missed startu
 passives low (556.2 ns) and with fs devices at 1.62 V (543.8 ns), on the schematic core; the startup
 entry under Bias chain gives the cause and the fix, and both cases now meet the limit.
 
+The por bench runs at the same crossings, and for a threshold detector also with sf and fs devices at
+1.62 V and -40 C, from `tools/crossings.py --bench por` on the schematic. Each figure covers both ramps.
+
+| case | release (V) | supply at ready (V) | por current (nA) |
+|---|---|---|---|
+| ff devices at 1.62 V and 85 C | 1.286 to 1.296 | 1.62 | 1.311 |
+| ss devices at 1.98 V and -40 C | 1.195 to 1.283 | 1.62 | 0.022 |
+| ss devices at 1.62 V and 85 C, resistors and capacitors low | 1.210 to 1.228 | 1.62 | 0.085 |
+| ff devices at 1.98 V and 85 C, resistors and capacitors high | 1.270 to 1.283 | 1.62 | 1.478 |
+| sf devices at 1.62 V and 85 C | 1.300 to 1.320 | 1.62 | 0.256 |
+| fs devices at 1.62 V and 85 C | 1.210 to 1.212 | 1.62 | 3.422 |
+| sf devices at 1.62 V and -40 C | 1.283 to 1.325 | 1.62 | 0.015 |
+| fs devices at 1.62 V and -40 C | 1.240 to 1.270 | 1.62 | 0.017 |
+
+Every case meets the rows of the project's configuration (release from 1.1 to 1.5 V, ready at 1.62 V
+or above, below 50 nA).
+
 ## Sequencer co-simulation
 
 **Model path in sim_args.** ngspice 45 expands environment variables in .include paths only, and it
@@ -345,3 +362,58 @@ metrics (6_report.json), which hold the worst over both corners.
 **A comparison in an ngspice let.** `<` in a `let` line of the control block is taken as an input
 redirection, so the check deck of the cell netlist first failed with "No such file or directory". The
 deck uses `lt` and `and`.
+
+## Power-on reset
+
+The por cell holds por at vdd while the supply ramps and pulls it low once. A divider of three
+res_high_po resistors puts tap a at 0.5 vdd and tap b at 0.408 vdd. A standard NMOS on tap a and an
+lvt NMOS on tap b, 1.2 times as wide, share a tail and are compared through a 1:1 lvt PMOS mirror.
+Below the release the lvt device carries more current, and above it the standard device wins, so the
+release sits where 0.092 vdd equals the threshold step between the two types. That step moves by a few
+millivolts over the corners, where each threshold alone moves by more than 100 mV, and the wider lvt
+device adds a small term that rises with temperature against the step's own drift. The comparator
+sets a skewed latch, and the latch output, buffered, is both por and the enable of the divider and the
+comparator. Once released the cell draws only leakage, and it comes back armed only from a supply that
+starts at 0 V.
+
+The figures below come from `signoff sim signoff/ikagain.toml por` on the schematic netlist, one run
+for each ramp from 0 to 1.62 V with pd low and the sequencer co-simulated. The current is that of a
+second por ramped to the corner's own supply.
+
+| corner | release, 1 us ramp | release, 1 ms ramp | supply at ready | por current |
+|---|---|---|---|---|
+| tt | 1.288 V | 1.268 V | 1.62 V on both ramps | 0.026 nA |
+| ss_cold | 1.282 V | 1.195 V | 1.62 V on both ramps | 0.015 nA |
+| ss_hot | 1.227 V | 1.202 V | 1.62 V on both ramps | 0.085 nA |
+| ff_hot | 1.295 V | 1.286 V | 1.62 V on both ramps | 1.48 nA |
+
+**lvt and short PMOS leaked in the released state.** The first latch had an lvt PMOS pull-up at the
+shortest length and a standard PMOS output stage at L = 0.15 um. With vdd across them once released,
+they drew 0.6 uA at ff, 85 C and 1.4 uA at fs, 85 C. An lvt PMOS at W = 1 um draws 1.5 uA at
+L = 0.35 um, 21 nA at 1 um and 3 nA at 2 um there, and a standard PMOS 0.25 uA at 0.15 um against
+0.2 pA at 0.5 um. Every device with vdd across it in the released state is now either standard at
+L = 0.5 um or more, or lvt at L = 2 um, and the released por draws 3.4 nA at most (fs devices, 85 C).
+
+**Released at 0.3 V on the 1 ms ramp at 85 C.** With standard devices on both sides of the latch,
+the leakage of the set PMOS onto qb outgrew the pull-up of q before the latch had any gain, and the
+cell came up released and stayed so. The latch is now skewed by type as well as by size: lvt devices
+pull q up and qb down, and long standard devices pull the other way, so the armed state wins from the
+first hundred millivolts.
+
+**MOS capacitors in depletion.** Capacitors that hold q and y at vdd and qb at vss were first drawn as
+MOS gates. Between two nodes at the same potential a MOS capacitor is in depletion and nearly
+vanishes, so y stayed low on a 1 us ramp and the cell released at 1.09 V at sf, 85 C. They are MIM
+capacitors now.
+
+**Release 0.15 to 0.25 V late on the 1 us ramp.** The set inverter's weak PMOS charged a 20 fF
+capacitor on d, and the enable of the comparator rose slowly through a long tail switch, so the
+release on the fast ramp trailed the slow ramp by up to 0.25 V. The inverter PMOS is now 1/0.5 um, the
+capacitor on d 5 fF, the tail switch 4/0.15 um, and a small lvt PMOS lifts tap a once y falls, which
+makes the comparator snap. The two ramps now differ by 0.1 V at most.
+
+**One co-simulated sequencer per run.** A second d_cosim instance in the same ngspice process stops
+with "This VVP simulation has already run and can not be reused", so the bench runs each ramp in its
+own run through the rows' `at` key (ramp = 1u and 1m). A single run that powered down and ramped again
+after 90 us at 0 V found the por released on the second ramp, because the capacitor from q to vdd
+had pulled q below vss when vdd fell, and junction leakage had not recharged it. The specification
+asks only for ramps from 0 V, and a power cycle that short is outside it and not checked.
