@@ -141,3 +141,17 @@ C {lab_pin.sym} 1420 1890 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 1420 1920 0 0 {name=l83 lab=vdd}
 T {drives a few standard-cell inputs; L = 0.5 um, since at 0.15 um it leaks 0.25 uA at fs, 85 C} 1490 1910 0 0 0.18 0.18 {}
 T {} -300 2240 0 0 0.2 0.2 {font=monospace}
+T { node voltages on the 1 ms ramp at vdd = 1.15 V, just below the release
+ node          ss_cold   ff_hot
+ ta             0.581     0.583
+ tb             0.474     0.476
+ m              0.454     0.579   ML drain, saturated with 0.45 V
+ y              0.722     0.982
+ supply         5.9 uA   18.1 uA  divider and comparator, cut at release
+
+ release         1 us ramp   1 ms ramp
+ tt               1.288       1.268
+ ss_cold          1.282       1.195
+ ss_hot           1.227       1.202
+ ff_hot           1.295       1.286
+ released: 0.015 to 1.5 nA at the four corners} -300 2440 0 0 0.2 0.2 {font=monospace}
