@@ -387,6 +387,14 @@ second por ramped to the corner's own supply.
 | ss_hot | 1.227 V | 1.202 V | 1.62 V on both ramps | 0.085 nA |
 | ff_hot | 1.295 V | 1.286 V | 1.62 V on both ramps | 1.48 nA |
 
+Ramps of 10 us and 100 us, run once with `--at ramp=10u,100u` at tt, ss_cold and ff_hot, released
+between 1.197 and 1.288 V, and ready rose at 1.62 V on each.
+
+In power-down the released por and the sequencer's standard cells, held by pd with phi1 running, sit
+on the metered supply of the power_down bench. `signoff sim signoff/ikagain.toml power_down --corner
+ff_hot` (extracted core, the kit's cell schematics) gave 0.128 uA against 0.099 uA before, so the
+cells and the por add 29 nA there, well inside the 0.3 uA that the budget gives the sequencer.
+
 **lvt and short PMOS leaked in the released state.** The first latch had an lvt PMOS pull-up at the
 shortest length and a standard PMOS output stage at L = 0.15 um. With vdd across them once released,
 they drew 0.6 uA at ff, 85 C and 1.4 uA at fs, 85 C. An lvt PMOS at W = 1 um draws 1.5 uA at
