@@ -184,6 +184,7 @@ simulations. No requirement of the specification was eased.
      - A command bench gets only the cells of its cell key in its netlist,
        so a model bench that lists ota_core alone stops on the unknown
        bias_hs, cmfb_sc, clock_driver, tgate and por subcircuits.
-     - The model bench lists every block that its decks instantiate.
-     - model at every corner (the model is not built yet and stands on the
-       pending list)
+     - The model bench lists every block that its decks instantiate
+       (ota_core, bias_hs, cmfb_sc, tgate and clock_driver; none of its decks
+       holds the por).
+     - model at every corner
