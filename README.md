@@ -92,6 +92,9 @@ deck at that corner, fits its gain against swing, doublet, slew rate and noise t
 settling time, THD and SNDR of a 4,096-sample record next to the transistor settling time of the same
 corner. `make model_long` runs it over 65,536 samples at every corner, one corner after the other.
 
+The datasheet (doc/datasheet.md) takes its figures from the last whole `signoff run`, and
+`make datasheet_plots` redraws its plots in doc/ from that run's records in build/signoff/ikagain.
+
 Two longer sweeps are kept out of CI, and their last results are recorded in doc/design_notes.md:
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and
 passive ranges that no corner covers, and `make switch_ron` sweeps every switch's on-resistance at
@@ -100,8 +103,9 @@ ss_cold.
 ## Tools
 
 The project needs ngspice, xschem, Icarus Verilog, Yosys, Magic, KLayout, Python 3 with numpy and
-pytest, the SKY130 kit under `$PDK_ROOT`, the stock OpenROAD flow under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends
-with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+pytest, the SKY130 kit under `$PDK_ROOT`, the stock OpenROAD flow under `$FLOW_HOME`, and `signoff`,
+the sign-off command installed on the machine. The datasheet plots also need matplotlib, which CI
+does not use. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands on signoff/pending.
 
 ## Layout of the repository
