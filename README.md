@@ -24,14 +24,16 @@ one-stage swing at 1.62 V. A SystemVerilog sequencer brings the stage out of pow
 
 ## Results
 
-Every figure below comes from the last whole `signoff run signoff/ikagain.toml`, run on commit 91f9720
-in the project's own build tree (it ended SIGNOFF OPEN, 18 of 23 specification items met, the planted
-fault caught). ota_core is simulated from its extracted layout (Magic, capacitance only), and the
-other blocks from their schematic netlists with estimated wire loads and MIM bottom-plate capacitance.
-The limits are those of the specification. The last column gives the worst of the four corners (tt,
-ss_cold, ss_hot, ff_hot) where a row is judged at more than one. The drawn core alone passes DRC
-(Magic and KLayout), LVS (61 devices, 14 ports) and its dc_gain row at every corner in `signoff run
-signoff/ota_core.toml`, on 29,574 um² with 4,180 fF of extracted wiring.
+The datasheet gives every row with its limit, its figure at tt and at the worst
+corner, its source and its plots. Every figure below comes from the whole `signoff run` of each
+configuration that `.ci/run` made on a clean clone of commit 8c4cffc. signoff/ikagain.toml ended
+SIGNOFF PASS with all 26 specification items met and the three planted faults caught. The stretch row
+input_noise is missed, which gates nothing and stands on signoff/pending. ota_core is simulated from its extracted layout (Magic, capacitance only), and
+the other blocks from their schematic netlists with estimated wire loads and MIM bottom-plate
+capacitance. The limits are those of the specification. The last column gives the worst of the four
+corners (tt, ss_cold, ss_hot, ff_hot) where a row is judged at more than one. The drawn core alone
+passes DRC (Magic and KLayout), LVS (61 devices, 14 ports) and its dc_gain row at every corner in
+`signoff run signoff/ota_core.toml`, on 29,574 um² with 4,180 fF of extracted wiring.
 
 | row | figure at tt | limit | worst corner | from |
 |---|---|---|---|---|
@@ -42,22 +44,29 @@ signoff/ota_core.toml`, on 29,574 um² with 4,180 fF of extracted wiring.
 | offset, sigma of 30 mismatch samples | 2.25 mV | at most 3 mV | tt only | stage, extracted core |
 | wakeup, pd release to ready and settled output | 2.382 us | at most 4 us | 2.382 us at every corner | stage, extracted core |
 | active_power at 2 MHz | 3.07 mW | at most 5 mW | tt only | stage, extracted core |
-| powerdown_current | judged at ff_hot only | at most 1 uA | 0.099 uA at ff_hot, where it is judged | stage, extracted core |
+| powerdown_current, sequencer as kit standard cells and the por included | judged at ff_hot only | at most 1 uA | 0.128 uA at ff_hot, where it is judged | stage, extracted core |
 | function_typical, gain from a staircase | 3.99989 | 3.99 to 4.01 | tt only | stage, extracted core |
 | function, INL | 0.003 LSB | at most 0.5 LSB | 0.031 LSB at ss_hot | stage, extracted core |
 | stability_nbooster, phase margin | 66.5 deg | at least 60 deg | 63.6 deg at ff_hot | extracted core |
 | stability_pbooster, phase margin | 76.8 deg | at least 60 deg | 76.6 deg at ss_cold | extracted core |
 | stability_cm, phase margin | 68.4 deg | at least 45 deg | 54.8 deg at ss_cold | stage blocks, extracted core |
 | startup, bias chain to 1% | 246.1 ns | at most 500 ns | 292.9 ns at ss_cold | bias chain, extracted core |
+| model_agreement, model against transistor settling | 0.11% | at most 15% | tt only | model, extracted core |
+| sequencer_bench, failed checks | 0 | 0 | no corner | RTL in Icarus |
+| sequencer_setup_slack and sequencer_hold_slack | 45.66 and 0.348 ns | at least 0 ns | slow and fast libraries, 5% derate | stock OpenROAD flow |
+| sequencer_route, routing violations | 0 | 0 | no corner | stock OpenROAD flow |
 | input_noise at 1 MHz (stretch, from .noise) | 20.5 nV/rtHz | at most 15 nV/rtHz | 22.7 nV/rtHz at ff_hot (missed) | extracted core |
-| thd (stretch, from the model) | not measured | at most -80 dBc | the model is not built yet | |
+| thd at 97.2 kHz (stretch) | -91.96 dBc | at most -80 dBc | -90.83 dBc at ff_hot | model, extracted core |
 
-The project's own configuration adds rows where matching or a crossing moves a binding figure. In the
-same run, settling under mismatch (10 samples at ss_hot) gave 104.8 to 110.5 ns, wakeup_imbalance
-(1% of the output branch current pushing both outputs toward their rail) gave 2.382 us at ss_cold and
-at ff_hot, dc_gain under mismatch (10 samples at ss_hot) gave 81.97 to 88.09 dB, and
-dc_gain_ff_low_supply (ff devices at 1.62 V and 85 C) gave 86.47 dB. The booster loops' A_fbk is 52.4 to
-55.0 dB (NMOS) and 59.8 to 62.6 dB (PMOS) over the four corners.
+The project's own configuration adds rows where matching or a crossing moves a binding figure, and
+the power-on reset's rows. In the same run, settling under mismatch (10 samples at ss_hot) gave 104.8
+to 110.5 ns, wakeup_imbalance (1% of the output branch current pushing both outputs toward their
+rail) gave 2.382 us at ss_cold and at ff_hot, dc_gain under mismatch (10 samples at ss_hot) gave 81.97
+to 88.09 dB, and dc_gain_ff_low_supply (ff devices at 1.62 V and 85 C) gave 86.47 dB. The por
+released the sequencer at 1.195 to 1.295 V on 1 us and 1 ms ramps over the four corners (1.1 to 1.5 V
+asked), ready rose only once the supply had reached 1.62 V, and the released por drew at most 1.48 nA.
+The model's settling time agreed with the transistors' within 0.11% at tt and 13.1% at ss_cold, where
+the model is fast for a reason not found yet (design notes, section Model).
 
 The wakeup run forces the OTA inputs and outputs to a rail before pd falls, once to vss and once to
 vdd, and reports the slower of the two. Its sequencer is the SystemVerilog code co-simulated in
@@ -92,10 +101,10 @@ deck at that corner, fits its gain against swing, doublet, slew rate and noise t
 settling time, THD and SNDR of a 4,096-sample record next to the transistor settling time of the same
 corner. `make model_long` runs it over 65,536 samples at every corner, one corner after the other.
 
-The datasheet (doc/datasheet.md) takes its figures from the last whole `signoff run`, and
+The datasheet takes its figures from the last whole `signoff run`, and
 `make datasheet_plots` redraws its plots in doc/ from that run's records in build/signoff/ikagain.
 
-Two longer sweeps are kept out of CI, and their last results are recorded in doc/design_notes.md:
+Two longer sweeps are kept out of CI, and their last results are recorded in the design notes:
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and
 passive ranges that no corner covers, and `make switch_ron` sweeps every switch's on-resistance at
 ss_cold.

@@ -90,8 +90,100 @@ ends it, and a wake-up from pd is never delayed.
 
 ## Performance
 
-FIGURES
+Every figure below comes from one whole `signoff run` of each configuration, made by `.ci/run` on a
+clean clone of commit 8c4cffc. It ended SIGNOFF PASS for signoff/ikagain.toml, with all 26 specification items
+met, the three planted faults caught and the stretch row input_noise missed, and SIGNOFF PASS for the
+drawn core alone (signoff/ota_core.toml). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their matching extremes.
+The worst corner is the one with the least margin. The source column says what was simulated:
+
+- extracted core: ota_core from its extracted layout (Magic, capacitance only) with bias_hs and
+  cmfb_sc from their schematics;
+- stage: the whole stage on transistors, ota_core extracted, every other block from its schematic
+  with estimated wire loads and MIM bottom-plate capacitance;
+- model: the Python model, fitted at each corner to that corner's block simulations;
+- RTL and flow: the sequencer in Icarus, and routed by the stock OpenROAD flow.
+
+### Amplifier
+
+| row | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| DC gain, lowest over ±0.8 V differential output | at least 80 dB | 94.65 dB | 87.06 dB at ss_hot | extracted core |
+| unity-gain frequency, 2 pF per output | at least 60 MHz | 125.6 MHz | 112.0 MHz at ss_hot | extracted core |
+| phase margin, 2 pF per output | at least 60 deg | 65.0 deg | 61.9 deg at ff_hot | extracted core |
+| settling to 0.025% after a 1.6 V differential step | at most 200 ns | 89.0 ns | 107.3 ns at ss_hot | stage |
+| closed-loop gain (staircase of held samples) | 3.99 to 4.01 | 3.99989 | tt only | stage |
+| INL, 12-bit output LSB (390.6 uV) | at most 0.5 LSB | 0.003 LSB | 0.031 LSB at ss_hot | stage |
+| input offset, sigma of 30 mismatch samples | at most 3 mV | 2.25 mV | tt only | stage |
+| input-referred OTA noise at 1 MHz, from .noise (stretch) | at most 15 nV/rtHz | 20.5 nV/rtHz | 22.7 nV/rtHz at ff_hot, missed | extracted core |
+| THD at 1.6 Vpp output and 97.2 kHz, 4,096 samples (stretch) | at most -80 dBc | -91.96 dBc | -90.83 dBc at ff_hot | model |
+| model settling against the transistors | at most 15% at tt | 0.11% | tt only | model and stage |
+
+### Stability and start-up
+
+| row | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| NMOS booster loop phase margin | at least 60 deg | 66.5 deg | 63.6 deg at ff_hot | extracted core |
+| PMOS booster loop phase margin | at least 60 deg | 76.8 deg | 76.6 deg at ss_cold | extracted core |
+| common-mode loop phase margin, 2 pF per output | at least 45 deg | 68.4 deg | 54.8 deg at ss_cold | stage blocks, extracted core |
+| bias chain to within 1% of its final currents | at most 500 ns | 246.1 ns | 292.9 ns at ss_cold | bias chain with the extracted core |
+
+### Power and wake-up
+
+| row | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| active power at 2 MHz | at most 5 mW | 3.07 mW | tt only | stage |
+| power-down current at 1.98 V and 85 C, clocks running | at most 1 uA | judged at ff_hot only | 0.128 uA at ff_hot | stage, with the sequencer as kit standard cells and the por |
+| wake-up from pd falling to ready and an output settled to 0.025% | at most 4 us | 2.382 us | 2.382 us at every corner | stage, sequencer co-simulated |
+| power-on release on 1 us and 1 ms ramps | 1.1 to 1.5 V | 1.288 and 1.268 V | 1.195 to 1.295 V over the corners | por and co-simulated sequencer |
+| supply when ready first rises after a ramp to 1.62 V | at least 1.62 V | 1.62 V | 1.62 V at every corner | por and co-simulated sequencer |
+| por current once released | at most 50 nA | 0.026 nA | 1.48 nA at ff_hot | por |
+
+### Sequencer
+
+| row | limit | figure | source |
+|---|---|---|---|
+| failed checks of the self-checking testbench and the reset test | 0 | 0 | RTL |
+| setup slack, slow and fast libraries, 5% derate | at least 0 ns | 45.66 ns | flow |
+| hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.348 ns | flow |
+| detailed-routing violations | 0 | 0 | flow |
+
+### Mismatch and crossings
+
+The same run holds the binding figures under mismatch and at one crossing that no corner covers.
+Settling under mismatch (10 samples at ss_hot) gave 104.8 to 110.5 ns, and the lowest DC gain under
+mismatch (10 samples at ss_hot) 81.97 to 88.09 dB. With ff devices at 1.62 V and 85 C the lowest DC
+gain is 86.47 dB. A wake-up with 1% of the output branch current pushing both outputs toward a rail
+took 2.382 us at ss_cold and at ff_hot.
+
+### Noise and dynamic range
+
+The stage's noise is an estimate, because ngspice's devices are silent in a transient. The model adds
+kT/C of the sampling capacitors on phase 1 and the OTA's own noise from .noise, shaped by the closed
+loop, at the end of phase 2.
+
+| corner | kT/C at the input | OTA noise at the output | total at the input | SNDR, 4,096 samples |
+|---|---|---|---|---|
+| tt | 22.8 uVrms | 317 uVrms | 82.4 uVrms | 64.76 dB |
+| ss_cold | 18.9 uVrms | 270 uVrms | 70.2 uVrms | 66.16 dB |
+| ss_hot | 23.5 uVrms | 329 uVrms | 85.6 uVrms | 64.43 dB |
+| ff_hot | 26.5 uVrms | 359 uVrms | 93.6 uVrms | 63.65 dB |
+
+Note that the total is about three times the 28.2 uVrms of 12-bit quantization noise at the input.
+The sampling capacitors meet their own share, but the OTA's density of 20.5 nV/rtHz, passed by a
+closed loop of 15.6 MHz, dominates. The stage alone limits a full-scale sine to about 10.5 effective
+bits (64.76 dB SNDR at tt), before the ADC's own quantization. The model's distortion without noise is -118.6 dBc at tt and -105.3 dBc at
+ss_hot, so the THD figures above are set by noise in the harmonic bins.
 
 ## Plots
 
-PLOTS
+| plot | shows |
+|---|---|
+| ![settling](settling_worst.png) | the 1.6 V step at the slowest corner, with the 0.025% band |
+| ![gain against swing](gain_swing.png) | open-loop gain against differential output at every corner |
+| ![open-loop response](open_loop_bode.png) | open-loop gain and phase with 2 pF per output at every corner |
+| ![model spectrum](model_spectrum.png) | the model's output spectrum at tt, 97.2 kHz, 4,096 samples |
+| ![ota_core layout](ota_core_layout.png) | the drawn ota_core |
+
+The plots are drawn by `make datasheet_plots` (tools/datasheet_plots.py) from the records of the same
+run, and the layout plot by `make layout_png`.

@@ -482,6 +482,9 @@ make its row fail at one corner at least.
 | booster_mirror_triode_wide | the triode device that sets the voltage across booster_n's mirror drawn 10 um wide instead of 1 um | dc_gain (ikagain) |
 | enable_order_swapped | boost_en and cmfb_en gated in the wrong order in the sequencer | sequencer_bench |
 
+In the whole run that `.ci/run` made on a clean clone of commit 8c4cffc, signoff caught the three
+faults of signoff/ikagain.toml in 475 s and the layout fault of signoff/ota_core.toml in 6 s.
+
 **A model fault that settling did not catch.** The fault that moves a figure of the model was first
 meant to be a booster band-limiting capacitor drawn ten times too large, which slows the doublet. The
 drawn core has no room for it: a 76 x 76 um booster_n capacitor or a 44 x 44 um booster_p capacitor
