@@ -82,7 +82,7 @@ run:
 | settling_modes, gains 1, 2 and 8, every corner | at most 200 ns | 33.7 to 196.5 ns, worst gain 8 at ss_hot |
 | gain_modes, gains 1, 2 and 8 at tt | within 0.25% | -0.0038 to 0.0008% |
 | inl_modes, gains 1, 2 and 8, every corner | at most 0.5 LSB | 0.075 LSB at most, gain 8 at ss_hot |
-| switch_nonoverlap, gains 1, 2 and 8, every corner | at least 0.5 ns | 7.42 ns at least |
+| switch_nonoverlap, gains 1, 2 and 8, every corner, clocks 11 ns apart at the pins | at least 0.5 ns | 7.42 ns at least |
 | gain_change, bits 1 ns apart across a phase-1 edge, at tt | within 0.025% | 0.00003% |
 | power_on_release, 1 us and 1 ms ramps | 1.1 to 1.5 V | 1.195 to 1.311 V |
 | power_on_ready, supply when ready first rises | at least 1.62 V | 1.62 V in every run |

@@ -245,8 +245,9 @@ effective bits there. The 16 pF per side sample in every mode, and it would take
 capacitance, and about twice the settling time, to bring gain 8's kT/C under its quantization noise.
 Gain 8 also has the least settling margin, 3.5 ns at ss_hot. A change of gain[1:0] with its bits
 1 ns apart across a phase-1 edge at tt left the first sample at the new gain 0.00003% from a copy held
-at that gain. The groups' switches leave at least 7.4 ns between every phase-1 and phase-2 switch
-drive in every mode.
+at that gain. With the benches' clocks, 11 ns apart at the pins, the groups' switches leave at least
+7.4 ns between every phase-1 and phase-2 switch drive in every mode. That gap narrows with the gap
+between phi1 and phi2.
 
 ## Plots
 
